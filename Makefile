@@ -2,8 +2,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/azuregauge.toml
 TABLES := build/sizing
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all convert tables sizes check test clean
+.PHONY: all convert tables sizes check test clean layout lod extract crossings
 
 all: convert
 
@@ -28,10 +30,41 @@ convert: sizes
 check:
 	$(PYTHON) -m pytest -q tests
 
-test: sizes check
-	$(SIGNOFF) run $(CONFIG)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+test: sizes check extract
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+build/layout/ota.gds: layout/ota.py layout/lod_check.py
+	$(PYTHON) layout/ota.py $@
+
+layout: build/layout/ota.gds
+
+lod: layout
+	$(PYTHON) layout/lod_check.py build/layout/ota.gds
+
+build/layout/ota.spice: build/layout/ota.gds layout/extract.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl
+
+extract: build/layout/ota.spice
+
+CROSSINGS := signoff/crossings/crossings.toml
+CROSSED := ss_cold_high,ff_hot_low,ff_cold_high
+
+# each block's shortest bench at the crossings, outside CI
+# the corners after each colon are the two passive crossings that are worst for that block
+crossings: extract
+	@failed=""; \
+	for run in ota_loop:ss_lowrc_cold_low,ff_highrc_hot_low \
+		bootsw_ron:ss_lowrc_hot_low,ff_highrc_cold_high \
+		comparator:ss_lowrc_cold_low,ff_highrc_hot_high \
+		clock_phases:ss_lowrc_hot_high,ff_highrc_cold_low \
+		bias_start:ss_lowrc_cold_low,ff_highrc_hot_high \
+		integ_step:ss_lowrc_cold_low,ff_highrc_hot_low; do \
+		bench=$${run%%:*}; \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSED),$${run#*:} -j 5 \
+			--out build/crossings/$$bench || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings missed or not measured:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -20,10 +20,10 @@ co2p o2p 0 1p
 co2n o2n 0 1p
 
 * mirror copies of an ota top source and sink part, drains held at their ota voltages
-xprobep probep vbp vddo vddo sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2
+xprobep probep vbp vddo vddo sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16
 vprobep probep 0 dc {vdd/2} pwl(0 0 100u {vdd/2})
-xproben proben vbn vssa vssa sky130_fd_pr__nfet_01v8 w=14.4 l=8 nf=4 sa=5 sb=5 sd=0.29 ad=2.09 as=3.13 pd=15.6 ps=23.3
-vproben proben 0 dc 0.3
+xproben proben vbn vssa vssa sky130_fd_pr__nfet_01v8 w=14.4 l=8 nf=4 ad=2.088 as=2.088 pd=15.56 ps=15.56
+vproben proben 0 dc 0.45
 
 * gear: trapezoidal ringing on the probe source currents exceeds 1 %
 .options method=gear

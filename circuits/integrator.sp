@@ -26,11 +26,44 @@ xsip vdda vssa p1v vinp bp bootsw
 xsin vdda vssa p1v vinn bn bootsw
 xshort vdda vssa p1s bp bn bootsw
 
-* dac, vrefp by pmos and vrefn by bootsw
-xdpp bp hpb vrefp vdda sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 2.8 kohm at ss_cold; 0.18 um against leakage in power-down
-xdpn vdda vssa hn vrefn bp bootsw
-xdnp bn hnb vrefp vdda sky130_fd_pr__pfet_01v8 w=5 l=0.18 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xdnn vdda vssa hp vrefn bn bootsw
+* dac: each plate reaches its reference through a current limiter and a select switch, so that it
+* moves no faster than the ota output can follow. the limiters sit next to the plates, so that the
+* bootsw's boost charge and the pmos switch's gate swing land on the limiter's source instead.
+xnmirror gn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ eighth of the tail
+xndiode gn gn vrefn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitp1 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ five units: 1.25 times the top-source current, 0.71 at ss_cold with the switch drop (design review, D4)
+xnlimitp2 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitp3 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitp4 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitp5 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitn1 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitn2 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitn3 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitn4 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitn5 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdpn vdda vssa hn vrefn xp bootsw
+xdnn vdda vssa hp vrefn xn bootsw
+
+xpmirror gp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.6 l=8 ad=1.04 as=1.04 pd=7.78 ps=7.78    $ quarter of a fixed sink
+xpdiode gp gp vrefp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ own well on vrefp: with its body at vdda a pfet has no headroom under 1.2 V at ss_cold
+xplimitp1 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ eight units: twice the top-source current, 0.66 at ss_cold with the switch drop (design review, D4)
+xplimitp2 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitp3 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitp4 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitp5 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitp6 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitp7 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitp8 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn1 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn2 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn3 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn4 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn5 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn6 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn7 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitn8 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xdpp yp hpb vrefp vdda sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.6 ps=20.6    $ 1.4 kohm at ss_cold; 0.18 um against leakage in power-down
+xdnp yn hnb vrefp vdda sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * cs 1 pF, also the dac capacitor (a1 = b1 = 0.25)
 xcsp tp bp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -98,6 +131,14 @@ xcin2 sn outn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * output load
 xclp outp vssa sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91    $ 0.125 pF, sample-phase crossover below integrator 1's
 xcln outn vssa sky130_fd_pr__cap_mim_m3_1 w=7.91 l=7.91
+
+* bottom-plate loads: the turn-off charge of the sampling and join switches lands on plates that
+* float with their top plate in the non-overlap gaps, and pulled the top plates to -0.22 V at ff_hot.
+* a joined pair carries equal loads, so they add no differential charge.
+xclbp bp vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92    $ 100 fF
+xclbn bn vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcldp dp vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xcldn dn vssa sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * bottom plates and wire
 cwbp bp vssa 8f

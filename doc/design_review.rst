@@ -3,7 +3,10 @@ Design review
 
 The architecture was reviewed against the specification before any circuit was drawn. Each finding
 below was worked through as a concrete case at the worst corner and changed the architecture. No requirement
-was eased. A second reading of the architecture added the cases C1 to C3.
+was eased. A second reading of the architecture added the cases C1 to C3. The repairs D1 to D3 changed the
+reference paths and the bias, and that change was read again against the specification by a reviewer
+who had no part in it, with small ngspice decks of the reviewer's own (ideal virtual ground in place of
+integrator 1's OTA, no CMFB, no extraction), which added the cases D4 to D7.
 
 .. list-table::
    :header-rows: 1
@@ -94,3 +97,72 @@ was eased. A second reading of the architecture added the cases C1 to C3.
      - medium
      - TEST passes two flops, reset to 1, before the edge detector.
      - pending with the self-test controller
+   * - D1
+     - Integrator 1 settled by slewing against its own DAC kick. The VREFN bootsw moved the 1 pF
+       bottom plate by up to 0.6 V in about 1 ns, the lightly loaded output followed the summing node
+       about 0.4 V the wrong way, and the OTA slewed 0.7 V for a 0.3 V step (193 ns at ss_cold). The
+       same kick took the summing node and top plate to -0.37 V at ff_hot and spread the transferred
+       charge by 0.09 %.
+     - high
+     - Each bottom plate reaches its reference through a current limiter mirrored from the OTA's bias
+       (NMOS to VREFN behind the bootsw, PMOS from VREFP behind a PMOS switch), so the plate moves no
+       faster than the OTA output follows. The bias core runs in weak inversion, which cut the current
+       spread from 2.45 to 1.9 between ff_hot and ss_cold, and integrator 2's plates carry 100 fF each.
+       The 150 ns design target is still missed at ss_cold and ss_hot after twelve recorded attempts
+       (note on the summing-node kick).
+     - integ_step rows settle_int1, settle_int2, their 150 ns targets, summing_node_min and
+       top_plate_min at every corner; charge_transfer_spread at every corner; active_current_target
+   * - D2
+     - bias_settle was judged at ss_cold alone, with the reason that the bias starts slowest there, but
+       the same run gave 2.18 us at ss_hot and 1.63 us at ff_hot against 1.19 us at ss_cold, so at
+       ss_hot the integrators were released before the bias had settled.
+     - medium
+     - The row is judged at every corner. vbn has a branch of its own, so the sink gates of both OTAs
+       are out of the core loop (note on bias settling).
+     - bias_settle of bias_start at every corner
+   * - D3
+     - The summing-node and top-plate rows were judged at ff_hot alone with the reason that the off
+       switches leak most there, but runs of the unchanged design gave the lowest figures at ss_cold
+       (-0.400 V and -0.403 V against -0.368 V and -0.376 V at ff_hot).
+     - low
+     - Both rows are judged at every corner. tail_headroom stays at ss_cold, where the same run gives
+       the least headroom, and clock_pd_current at ff_hot, where the clock generator's power-down
+       current is highest. charge_transfer_spread, judged at tt and ff_hot for the reason that the off
+       switches leak most at ff_hot, is judged at every corner too, because the cause of the spread that
+       is left is not traced, so no corner can be shown beforehand to be the worst.
+     - integ_step and ota_loop rows at every corner; clock_phases at every corner
+   * - D4
+     - A select switch in a limiter's source drops about 11 mV, which cuts a weakly inverted limiter's
+       current by a third: 0.71 of the top-source current on the VREFN side and 0.66 on the VREFP side
+       at ss_cold, against nominal ratios of 1.25 and 2. The plates then ramp for most of the phase.
+     - high
+     - Tried as attempt 12 (switch on the plate side, limiter source on the reference). The limits
+       reached their ratios, but with the real OTA integrator 1 settled in 238 to 242 ns at ss_cold
+       against 186 ns, because the VREFP plate's last millivolts then crossed the limiter's triode
+       region through the small switch. The netlist keeps the limiters next to the plates.
+     - integ_step at every corner; note on the summing-node kick
+   * - D5
+     - A limiter acts in one direction only. At twice full scale, or with the input common mode away
+       from the middle of the references, a plate moves away from its reference and steps at about
+       0.3 V/ns again; a plate sampled above VREFP + 0.5 V forward-biases the PMOS limiters' drains in
+       their VREFP well.
+     - medium
+     - None in the circuit. The input range (differential within +-0.6 V, common mode 0.9 V) is stated
+       in the README's ports and operation.
+     - not covered by a bench
+   * - D6
+     - In the unselected path the limiter's source floats and keeps discharging into its plate, which
+       leaves 13 to 56 uV on the plate at the end of the phase, depending on input and bit history
+       (about 57 ppm of full scale).
+     - low
+     - None yet. It is below the 80 dB row and is one of the suspects for the charge spread that the
+       charge_transfer bench still measures.
+     - charge_transfer_spread (open)
+   * - D7
+     - The reference mirrors have little headroom at ss_cold: the VREFN diode's gate at 1.41 V leaves
+       208 mV for a PMOS mirror that needs 163 mV, and the VREFP diode's gate at 0.11 V puts its NMOS
+       mirror in triode, 16 % below its current.
+     - low
+     - None. The ss_cold rows hold with the limits as they are (summing node -0.115 V, integrator 1
+       within 186 ns), and a larger limit there deepens the summing-node dip.
+     - integ_step at ss_cold

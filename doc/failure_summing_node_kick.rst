@@ -77,3 +77,90 @@ ss_cold and ss_hot with the DAC as drawn. With the raised current, integ_step at
 for integrator 1 with the third attempt and 198 ns with the plain DAC, so the plain DAC was kept and
 the summing-node and top-plate rows stay open with their best figures (-0.369 V and -0.378 V at
 ff_hot with the plain DAC, -0.134 V and -0.206 V with the third attempt).
+
+Current limiters
+----------------
+
+The kick is now mended at its cause. Each bottom plate of integrator 1 reaches VREFN through an NMOS
+current limiter in series with the select bootsw, and VREFP through a PMOS current limiter in series
+with a PMOS select switch. The limiters are always biased, from mirrors of the OTA's own vbp and vbn,
+so the plate moves at a rate that tracks the OTA's current over corners and the OTA output follows it
+without slewing the wrong way.
+
+Each attempt below was simulated with ``signoff sim signoff/azuregauge.toml integ_step --corner CORNER``
+on a working copy that held the variant, with the schematic OTA for attempts 4 to 9 and the extracted
+OTA for attempt 10. The minima are the lower of integrator 1's and 2's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - summing node, top plate at ff_hot
+     - settle_int1 at tt, ss_cold, ss_hot, ff_hot
+   * - 4
+     - one NMOS limiter shared by both plates behind the VREFN bootsw and one PMOS limiter behind the
+       PMOS switches, each at 0.75 of the OTA's top-source current
+     - -0.159 V, -0.210 V
+     - not run, 983 ns, not run, 246 ns
+   * - 5
+     - the PMOS switch itself limits, its gate taken to a diode bias when selected, in a well on VREFP
+     - -0.130 V, -0.319 V
+     - 193 ns, 345 ns, 233 ns, 129 ns
+   * - 6
+     - bias current raised 1.2 to 1.7 times by a shorter core resistor (82, 72 and 78 um, core at half
+       width), PMOS limiter units widened
+     - -0.176 to -0.215 V, -0.197 to -0.291 V
+     - 131 to 154 ns, 220 to 291 ns, 170 to 187 ns, 86 to 100 ns
+   * - 7
+     - VT-referenced bias core (note on the VT-referenced bias)
+     - not run
+     - not run
+   * - 8
+     - limiters placed next to the plates, the select switches toward the references, each limit 1.0
+       of the top-source current
+     - -0.155 V, -0.272 V
+     - 132 ns, 228 ns, 168 ns, 88 ns
+   * - 9
+     - NMOS limit 1.25 and PMOS limit 2.0 of the top-source current, integrator 2's plates loaded
+       with 50 fF each, bias of attempt 6 at 78 um
+     - -0.135 V, -0.143 V
+     - 115 ns, 181 ns, 151 ns, 78 ns
+   * - 10
+     - attempt 9 with the weak-inversion bias core at 36 um, the vbpc diode widened, and 100 fF on
+       integrator 2's plates (ss_cold and ss_hot run with 50 fF)
+     - -0.121 V, -0.132 V
+     - 131 ns, 187 ns, 167 ns, 100 ns
+   * - 11
+     - attempt 10 with the mirrors' sa and sb removed, extracted OTA
+     - -0.110 V, -0.129 V
+     - 132 ns, 186 ns, 165 ns, 100 ns
+   * - 12
+     - select switches between the plates and the limiters, limiter sources on the references, NMOS
+       limit 0.75 and 1.0, PMOS units 16 um wide at 1.5 of the top-source current, extracted OTA
+     - -0.111 to -0.133 V, -0.125 to -0.139 V
+     - 144 ns, 238 to 242 ns, 170 to 176 ns, 105 to 106 ns
+
+In attempt 4 the PMOS limiter's diode had no headroom under VREFP at ss_cold (note on the DAC PMOS
+limiter), so the VREFP plate took over 900 ns. Attempts 5 and 8 showed that the first limiter
+positions put the bootsw boost charge and the PMOS gate swing straight onto the plate, which kicked
+both summing nodes by -50 to -100 mV in common mode before the ramp began. Attempts 6 and 9 were the fastest
+at the slow corners, but they drew 194 to 226 uA at tt, and at 78 um the OTA gain over the output
+swing fell to 48.8 dB at ff_hot (note on the OTA swing at higher current). Integrator 2's top plate
+was the lowest node in most attempts up to 8 (down to -0.32 V at ff_hot). Its sampling and join bootsws turn off onto plates
+that float with the top plate in the non-overlap gap, and the 100 fF loads divide that charge.
+
+Attempt 12 came from the design review, which showed that a select switch in the limiter's source
+cuts the limit to 0.71 of the nominal ratio at ss_cold. With the switch on the plate side the limit
+reached its ratio, but the VREFP plate's last millivolts then took 27 ns a time constant through the
+limiter's weak-inversion triode region and the small PMOS switch, and integrator 1 settled later at
+ss_cold than with attempt 11.
+
+Attempt 11 is in the netlist. Both minima are met at every corner. Integrator 1 settles within the
+200 ns limit everywhere, but misses the 150 ns design target at ss_cold (186 ns) and ss_hot (165 ns).
+At ss_cold the OTA's top-source current is 11.4 uA, and the plates need about 100 ns to move 0.6 pC
+at the rate that the OTA can follow with the summing node within 0.1 V. The current can't rise
+further, because at ff_hot the OTA's 8 um long sinks and its PMOS cascodes leave saturation over the
+output swing, and the tt supply current is bound to 200 uA. A faster slow corner needs an OTA that
+slews beyond its quiescent current (class-AB output or a recycling folded cascode), which is a new
+stage and is not built.
