@@ -7,7 +7,8 @@ power-management chip. It converts divided rail and battery voltages in a 1 kHz 
 readings and wakes within a few microseconds. Supply is 1.62 to 1.98 V and temperature −40 to 85 °C.
 
 Every analog block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
-res_high_po, sized in Python from gm/ID and delay tables that ngspice sweeps make.
+res_high_po, sized in Python from gm/ID and delay tables that ngspice sweeps make. The OTA of both
+integrators is drawn by a gdstk script, and every bench simulates its extraction.
 
 ```
  CLK ──► receiver ──┬──► PD gating ──► non-overlapping phases ──► p1 p1d p2 p2d p1v p1s c1 c2
@@ -16,7 +17,7 @@ res_high_po, sized in Python from gm/ID and delay tables that ngspice sweeps mak
 
  VINP/VINN ─[bootsw]─► Cs1 ─► integrator 1 ─[bootsw]─► Cs2 ─► integrator 2 ─► StrongARM ─► SR latch ─► BIT
                         ▲      (ota + cmfb, Ci1)        ▲  Cd2  (ota + cmfb, Ci2)                 │
- VREFP/VREFN ───────────┴──────── DAC ─────────────────────┴────────────────────────────────────────┘
+ VREFP/VREFN ─ switch ─ limiter ─┘  DAC ───────────────────┴────────────────────────────────────────┘
 ```
 
 Results
@@ -69,8 +70,8 @@ Ports
 | port | direction | description |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply 1.62 to 1.98 V, ground |
-| VINP, VINN | input | differential input, common mode 0.9 V, ±0.6 V differential full scale |
-| VREFP, VREFN | input | references, 1.2 V and 0.6 V |
+| VINP, VINN | input | differential input, common mode 0.9 V, ±0.6 V differential full scale; beyond full scale, or with the common mode away from 0.9 V, a plate moves away from its reference, where no limiter acts |
+| VREFP, VREFN | input | references, 1.2 V and 0.6 V; while the modulator runs, about a quarter of the OTA's top-source current (2 to 6 µA) flows out of VREFP and into VREFN to bias the DAC's current limiters |
 | VCM | input | 0.9 V, output common mode of both integrators |
 | CLK | input | 2 MHz, 50 % duty |
 | PD | input | power-down, high is off, asynchronous |
@@ -99,8 +100,15 @@ Every switch with a terminal between about 0.6 and 1.2 V is a bootstrapped NMOS 
 1.62 V and −40 °C neither device of a transmission gate conducts there. Switches whose nodes are held
 only by capacitors (the CMFB control side) are bootref cells, whose boost is charged from VCM, so that
 no boost charge is taken from those nodes. The top-plate switch closes on p2, before the DAC switches on
-p2d, and the PMOS DAC switch turns on slowly. The bootstrapped VREFN switch still kicks the summing
-node to −0.37 V at ff_hot and full scale, which is an open item.
+p2d.
+
+Integrator 1's bottom plates move by up to 0.6 V at the start of the integrate phase. Each reaches
+VREFN through an NMOS current limiter and the select bootsw, and VREFP through a PMOS current limiter
+and a PMOS select switch. The limiters are biased from mirrors of the OTA's own bias, so a plate moves
+no faster than the OTA output can follow, at every corner, and the summing node stays above −0.15 V.
+The bias core is a constant-gm core in weak inversion, whose current moves 1.9 times between ss_cold
+and ff_hot. Integrator 2's bottom plates carry 100 fF each, which divides the turn-off charge of its
+sampling and join switches while the plates float in the non-overlap gaps.
 
 Use
 ---
@@ -113,9 +121,18 @@ Two commands do the whole set-up on a fresh machine:
 | `make test` | what CI runs: the tables, the sizing scripts, the measurement tests, `signoff run` on every configuration in signoff/, and the list of open items (about 35 minutes on 8 cores) |
 
 While designing, one bench at one corner is run with `signoff sim signoff/azuregauge.toml BENCH --corner tt`.
+Other targets:
 
-The project needs these tools: ngspice 45, Python 3 with NumPy and pytest, GNU make, the SKY130 PDK
-(sky130A under PDK_ROOT) and signoff, the sign-off command. Only a last line of `SIGNOFF PASS` from
+| command | what it does |
+|---|---|
+| `make layout` | draws the OTA into build/layout/ota.gds |
+| `make lod` | checks that every gate of every matched array of the OTA lies at least 5 µm from its diffusion edge |
+| `make extract` | extracts the OTA with Magic (merge conservative, capacitance only) into build/layout/ota.spice, which every bench simulates |
+| `make crossings` | runs each block's shortest bench at the corners that the specification's ranges allow beyond the locked four (doc/crossings.rst), outside CI |
+
+The project needs these tools: ngspice 45, Python 3 with NumPy, pytest and gdstk (matplotlib to redraw
+the layout plot), GNU make, Magic, netgen and KLayout, the SKY130 PDK (sky130A under PDK_ROOT) and
+signoff, the sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending,
 which CI prints.
 
@@ -128,6 +145,7 @@ Layout of the project
 | benches/ | ngspice decks and the Python measurements that read their tables |
 | sizing/ | gm/ID and delay tables, and the sizing scripts |
 | model/ | the ideal loop (the behavioural model is not built yet) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, with the inputs that the project wrote in tests/cases/ |
-| doc/ | the design review and the design failure notes |
+| layout/ | the OTA's gdstk script, the LOD check, the Magic extraction script and the layout plot's generator |
+| signoff/ | the sign-off configurations (the models one and the drawn OTA's), the locked limits, the pending list, and the crossings' configuration outside CI |
+| tests/ | tests of the measurement code and the LOD check, with the inputs that the project wrote in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review, the crossings, the design failure notes and the layout plot |
