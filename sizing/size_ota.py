@@ -57,7 +57,7 @@ def main():
     # each sink is two equal parts (vbn and vcmfb), 4 fingers of 3.6 um at l = 8 um
     part_width = round(SINK_AREA_UM2 / 2 / 8.0 / 0.4) * 0.4
     report("sink", "nfet_01v8", round(part_width, 1), 8.0, 4, SINK_PART_A, tables, "half of 230 um2 for flicker noise")
-    print("the bias runs every current about 1.5 times these in the netlist, for settling at ss_cold (size_bias.py)")
+    print("the bias runs every current about 1.6 times these in the netlist at tt, for settling at ss_cold (size_bias.py)")
     return 0
 
 
