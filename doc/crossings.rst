@@ -410,6 +410,6 @@ Run
 
 The table comes from one run of ``make crossings``, which calls ``signoff sim
 signoff/crossings/crossings.toml BENCH --corner CORNERS -j 5`` for each bench after ``make extract``,
-on the working tree that was committed as the commit that adds this table. It took 3 minutes
+on the working tree just before commit f32f177, whose circuits and benches that commit holds unchanged. It took 3 minutes
 31 seconds of wall time on 8 cores. The comparisons with ss_cold and ff_hot above are single runs of
 integ_step and ota_loop at those corners on the same circuits.

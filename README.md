@@ -23,46 +23,59 @@ integrators is drawn by a gdstk script, and every bench simulates its extraction
 Results
 -------
 
-All figures below come from transistors (schematic netlists with junction areas and estimated wire
-loads, no layout yet) in one run of `signoff run signoff/azuregauge.toml` on commit e16f5b7, at the
-four locked corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot
-(1.98 V, 85 °C). The worst corner is given, and rows of the specification come first.
+All figures below come from transistors in one run of `.ci/run` on a clean clone of commit bf36b74 with
+an empty HOME (`signoff run` on signoff/azuregauge.toml and signoff/ota.toml), at the four locked
+corners: tt (1.8 V, 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot (1.98 V,
+85 °C). The OTA is simulated from its extracted layout (Magic, capacitance only, no sa or sb), and
+every other block from its schematic with junction areas and estimated wire loads. The worst corner is
+given, and rows of the specification come first.
 
 | figure | worst value | corner | limit | met | source | run |
 |---|---|---|---|---|---|---|
-| ones density, +0.45 FS, 256 clocks from reset | 0.72266 (185 bits) at every corner | all | 0.705 to 0.745 | yes | transistors, schematic | signoff run, e16f5b7 |
-| ones density, −0.45 FS, 256 clocks from reset | 0.27734 (71 bits) | tt | 0.255 to 0.295 | yes | transistors, schematic | signoff run, e16f5b7 |
-| OTA phase margin, integrator 1, sample / integrate | 81.0 / 86.3 deg | ss_cold | ≥ 55 deg | yes | transistors, schematic | signoff run, e16f5b7 |
-| OTA phase margin, integrator 2, sample / integrate | 81.6 / 86.4 deg | ss_cold | ≥ 55 deg | yes | transistors, schematic | signoff run, e16f5b7 |
-| CM loop phase margin, integrator 1 / 2 | 78.6 / 75.5 deg | ss_cold | ≥ 45 deg | yes | transistors, schematic | signoff run, e16f5b7 |
-| integrator 1 step to 0.1 % | 192.9 ns | ss_cold | ≤ 200 ns | yes | transistors, schematic | signoff run, e16f5b7 |
-| integrator 2 step to 0.1 % | 121.5 ns | ss_cold | ≤ 200 ns | yes | transistors, schematic | signoff run, e16f5b7 |
-| wake, PD release to both CMs within 10 mV | 1.87 µs | ss_hot | ≤ 5 µs | yes | transistors, schematic | signoff run, e16f5b7 |
-| analog power-down current, clock running | 0.34 µA | ff_hot | ≤ 2 µA | yes | transistors, schematic | signoff run, e16f5b7 |
-| active supply current | 141.7 µA | tt | ≤ 250 µA | yes | transistors, schematic | signoff run, e16f5b7 |
-| bias start-up after ramp / after PD, current ratio | 1.000 / 0.9996 | all | 0.95 to 1.05 | yes | transistors, schematic | signoff run, e16f5b7 |
-| input-referred offset, 3σ of 30 mismatch samples (OTA) | 5.1 mV | tt | ≤ 10 mV (stretch) | yes | transistors, schematic | signoff run, e16f5b7 |
+| ones density, +0.45 FS, 256 clocks from reset | 0.72266 (185 bits) at every corner | all | 0.705 to 0.745 | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| ones density, −0.45 FS, 256 clocks from reset | 0.27734 (71 bits) | tt | 0.255 to 0.295 | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| OTA phase margin, integrator 1, sample / integrate | 78.7 / 85.2 deg | ss_cold / ff_hot | ≥ 55 deg | yes | extracted OTA | CI run, bf36b74 |
+| OTA phase margin, integrator 2, sample / integrate | 79.7 / 85.4 deg | ss_cold | ≥ 55 deg | yes | extracted OTA | CI run, bf36b74 |
+| CM loop phase margin, integrator 1 / 2 | 82.8 / 80.3 deg | ss_cold | ≥ 45 deg | yes | extracted OTA | CI run, bf36b74 |
+| integrator 1 step to 0.1 % | 186.6 ns | ss_cold | ≤ 200 ns | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| integrator 2 step to 0.1 % | 106.4 ns | ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| wake, PD release to both CMs within 10 mV | 1.87 µs | ss_hot | ≤ 5 µs | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| analog power-down current, clock running | 0.34 µA | ff_hot | ≤ 2 µA | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| active supply current | 164.0 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| bias start-up after ramp / after PD, current ratio | 1.000 / 1.000 | all | 0.95 to 1.05 | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| input-referred offset of integrator 1 with its switches, mean ± 3σ of 30 mismatch samples | −9.99 / +8.88 mV | tt | ≤ 10 mV (stretch) | yes | extracted OTA, rest schematic | CI run, bf36b74 |
 | SNDR, model | not built | | ≥ 80 dB | open | model | none yet |
 | model against transistors | not built | | ≤ 0.015 | open | model | none yet |
-| OTA gain over ±0.23 V swing | 62.4 dB | ff_hot | ≥ 60 dB (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| tail Vsd − Vdsat | 305 mV | ss_cold | ≥ 50 mV (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| static CM error after wake, integrator 1 / 2 | 1.9 / 1.7 mV | ff_hot | ≤ 5 mV (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| bias settling after PD | 1.19 µs | ss_cold | ≤ 1.5 µs (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| bootsw on-resistance, 0.45 to 1.35 V | 1.90 kΩ | ss_hot | ≤ 5 kΩ (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| comparator decision at 1 mV | 2.8 ns | ss_cold | ≤ 30 ns (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| non-overlap | 4.9 to 9.5 ns | ff_hot, ss_cold | 4 to 10 ns (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| PD fall to release | 2.15 µs | all | 2.0 to 2.5 µs (own) | yes | transistors, schematic | signoff run, e16f5b7 |
-| summing-node minimum, full-scale step | −0.368 V | ff_hot | ≥ −0.15 V (own) | no | transistors, schematic | signoff run, e16f5b7 |
-| top-plate minimum, full-scale step | −0.376 V | ff_hot | ≥ −0.15 V (own) | no | transistors, schematic | signoff run, e16f5b7 |
-| spread of transferred charge over input and bit | 0.090 % | ff_hot | ≤ 0.01 % (own) | no | transistors, schematic | signoff run, e16f5b7 |
+| OTA gain over ±0.23 V swing | 60.8 dB | ss_hot | ≥ 60 dB (own) | yes | extracted OTA | CI run, bf36b74 |
+| tail Vsd − Vdsat | 281 mV | ss_cold | ≥ 50 mV (own) | yes | schematic copy of the tail at the extracted OTA's common source | CI run, bf36b74 |
+| summing-node minimum, full-scale step | −0.122 V | ss_cold | ≥ −0.15 V (own) | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| top-plate minimum, full-scale step | −0.132 V | ff_hot | ≥ −0.15 V (own) | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| integrator 1 / 2 step to 0.1 %, design target | 186.6 / 106.4 ns | ss_cold / ss_hot | ≤ 150 ns (own) | no / yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| active supply current, design target | 164.0 µA | tt | ≤ 200 µA (own) | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| static CM error after wake, integrator 1 / 2 | 2.4 / 2.1 mV | ff_hot | ≤ 5 mV (own) | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| bias settling after PD | 1.34 µs | ss_cold | ≤ 1.5 µs (own) | yes | extracted OTA, rest schematic | CI run, bf36b74 |
+| bootsw on-resistance, 0.45 to 1.35 V | 1.90 kΩ | ss_hot | ≤ 5 kΩ (own) | yes | schematic | CI run, bf36b74 |
+| comparator decision at 1 mV | 2.8 ns | ss_cold | ≤ 30 ns (own) | yes | schematic | CI run, bf36b74 |
+| non-overlap | 4.9 to 9.5 ns | ff_hot, ss_cold | 4 to 10 ns (own) | yes | schematic | CI run, bf36b74 |
+| PD fall to release | 2.15 µs | all | 2.0 to 2.5 µs (own) | yes | schematic | CI run, bf36b74 |
+| spread of transferred charge over input and bit | 0.078 % | ff_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic | CI run, bf36b74 |
+| comparator input-referred offset, mean ± 3σ of 30 mismatch samples | −107.6 / +99.2 mV | tt | ±40 mV (own) | no | schematic | CI run, bf36b74 |
+| drawn OTA alone, open-loop gain at 10 Hz | 65.6 dB | ss_hot | ≥ 60 dB (own) | yes | extracted OTA | CI run, bf36b74 |
+| drawn OTA: area, DRC errors (KLayout, Magic), LVS | 9505 µm² (100.6 × 94.5 µm), 0, match | | zero errors, match | yes | layout | CI run, bf36b74 |
 
-Rows marked (own) are the project's design targets in signoff/azuregauge.toml. Every row that is not
-met, and every part not built yet, stands in signoff/pending with its reason.
+Rows marked (own) are the project's design targets in signoff/azuregauge.toml and signoff/ota.toml.
+Every row that is not met, and every part not built yet, stands in signoff/pending with its reason, and
+so do the two misses of the corner crossings (the crossings document). Both planted faults (a dropped end
+dummy of the OTA's input pair, a broken bias start-up) are caught in the same run.
 
-The 256-clock run took 1064 to 1229 s of ngspice transient analysis on one thread over the four
-corners (about 20 minutes at tt), against a budget of 8 minutes, in the same run. A run of `.ci/run` in
-a clean clone of commit 585761b with an empty HOME took 1550 s of wall time and 138.7 minutes of CPU
-on 8 cores, and ended with SIGNOFF OPEN.
+The extracted OTA writes each finger as one device with m, and the kit's mismatch model does not divide
+its draw by m, so all fingers of a device share one draw sized for a single finger. The offset figure
+above is therefore about twice what the drawn arrays would give: 30 samples of the same bench with the
+schematic OTA gave a 3σ of 4.9 mV (mean −0.5 mV) in a separate `signoff sim --schematic` run.
+
+The 256-clock runs took 758 to 900 s of wall time each on one thread, and the charge-transfer runs 936
+to 1054 s, against a budget of 8 minutes, in the same run. That run of `.ci/run` took 2047 s of wall time
+and 204.6 minutes of CPU on 8 cores, and ended with SIGNOFF OPEN for azuregauge and SIGNOFF PASS for ota.
 
 Ports
 -----
@@ -109,6 +122,19 @@ no faster than the OTA output can follow, at every corner, and the summing node 
 The bias core is a constant-gm core in weak inversion, whose current moves 1.9 times between ss_cold
 and ff_hot. Integrator 2's bottom plates carry 100 fF each, which divides the turn-off charge of its
 sampling and join switches while the plates float in the non-overlap gaps.
+
+Layout
+------
+
+The OTA, which serves both integrators, is drawn by layout/ota.py. The input pair, the fixed sinks, the
+common-mode sinks, and the tail with the top sources are each one shared-diffusion fingered array in
+common centroid, with dummy fingers at both ends whose end strips lie on the array's common node, so
+the dummies are shorted devices. Every matched gate lies at least 5 µm from its diffusion edge, so
+length-of-diffusion stress, which Magic's extraction can't show, acts alike on both halves of every
+pair. The schematic carries the drawn fingers, dummies, sa, sb and junction areas, so LVS needs no
+ignore rules, and signoff/ota.toml judges the drawn block alone.
+
+![OTA layout](doc/ota_layout.png)
 
 Use
 ---
