@@ -5,7 +5,7 @@ TABLES := build/sizing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all convert tables sizes check test clean layout lod extract crossings
+.PHONY: all convert tables sizes check test clean layout lod extract crossings flow flow-image datasheet selftest-tran
 
 all: convert
 
@@ -65,6 +65,30 @@ crossings: extract
 			--out build/crossings/$$bench || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings missed or not measured:$$failed"; exit 1; fi
+
+flow:
+	bash flow/run.sh
+
+flow-image:
+	$(PYTHON) flow/layout_png.py build/flow/orfs/results/sky130hd/selftest/base/6_final.gds doc/selftest_layout.png
+
+COSIM := build/logic/selftest_cosim.vvp
+
+# the testbench's top comes first, so that the controller takes its timescale
+$(COSIM): benches/selftest_cosim.sv rtl/selftest.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s selftest_cosim -o $@ $^
+
+# the whole self-test on transistors at typical, outside CI
+selftest-tran: extract $(COSIM)
+	$(SIGNOFF) sim signoff/selftest/selftest.toml selftest_tran --corner tt --out build/runs/selftest_tran
+
+# the datasheet's table and curves from the last `make test`; RUN names that run
+RUN ?= the last make test in this tree
+datasheet:
+	$(PYTHON) doc/results.py "$(RUN)" doc/results.rst \
+		signoff/azuregauge.toml=build/signoff/azuregauge signoff/ota.toml=build/signoff/ota
+	$(PYTHON) doc/plots.py build/signoff/azuregauge "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,0 +1,300 @@
+Simulation time of the long benches
+===================================
+
+The 256-clock benches (mod_dc and mod_dc_neg) simulate the whole modulator on transistors for 132 us
+from reset, and the charge-transfer bench simulates integrator 1 with the clock generator, the bias and
+the comparator for 8.7 us. Every cell is at schematic level except the OTA, which enters as the
+project's own extraction. They are the longest runs of a sign-off, each on one ngspice thread, and the
+budget is 8 minutes of CPU time a run at every corner.
+
+Settings in use
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - method
+     - tolerances
+     - linear solver
+     - print step, stop, step ceiling
+   * - mod_dc, mod_dc_neg, agree
+     - gear, device bypass
+     - ngspice defaults
+     - KLU
+     - 0.1 ns, 132 us, 20 ns
+   * - charge_transfer (in the model bench)
+     - gear
+     - reltol 1e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-17
+     - KLU
+     - 0.1 ns, 8.7 us, 1 ns
+
+Trapezoidal integration, and gear with trtol, vntol, abstol or chgtol loosened, make the StrongARM
+decide wrongly (see the note on the integration method), so the method and the tolerances are not open
+to trade for time. The step ceiling of the 256-clock run is raised to 20 ns, because at the print step
+the run takes several times as long.
+
+Where the time goes
+-------------------
+
+At tt the 256-clock run takes 73,546 time points, of which 19,484 are rejected by the truncation-error
+test, and 630,361 Newton iterations, 8.6 a point. About 200 points are accepted in each 500 ns clock
+period, and three quarters of them fall within 15 ns after a clock edge, while the clock generator and
+the switches that it drives change state in turn, at steps of 40 to 70 ps. Device evaluation takes three
+quarters of the CPU time and the factorization 15 %.
+
+In 12 us slices with parts of the modulator left out (bypass on, and 1 Tohm from every node to ground so
+that no node floats), the bias and the clock generator alone take 4,521 of the 6,366 time points of the
+whole modulator. The integrators raise the iterations per point from 4.4 to 7.4, and the comparator and
+latch to 8.4. A chain of four inverters on the same models takes 3.2. The iteration limit itl4 changes
+no count, even at 2.
+
+The charge-transfer run accepts 126,000 time points, and 102,000 of its steps are shorter than 10 ps.
+About 3,400 points are spent on each clock edge, which the tight tolerances set.
+
+The bit sequence under a change of settings
+-------------------------------------------
+
+The integrators are released 8 ns before the first rising edge of p1, so the first decision is taken
+while integrator 2 is still at its reset level (-32 uV at tt), and numerical detail decides it. With the
+Sparse 1.3 solver in place of KLU, at the same tolerances and method, the first bit at tt is 0 instead
+of 1, and the sequence differs from there on. With reltol at 1e-4 the first bit is also 0, as the sign
+of the input says. Both are 45 us runs (build/cpu/slice/d45_sparse and d45_tight).
+
+When the first decision holds, any change in the time points still leaves differences of some microvolts
+in the integrator states, and the integrators accumulate them. With device bypass the output of
+integrator 1 is up to 1.1 mV away from the reference run within 78 clocks. At decision 79, integrator 2
+sits at 7.5 mV in the reference and at -2.4 mV with bypass, and from there the sequences part. The count
+of ones stays 185 of 256 in every 256-clock run at +0.45 full scale in this note.
+
+An exact bit sequence is therefore kept only by settings that leave every time point and iterate as they
+are. The stop time is one, because a run stopped at 12 us has the same points and values as the 132 us
+run up to its end, but the last decision is strobed at 130.24 us, so only about 1 us can go.
+
+Attempts
+--------
+
+CPU time is the user time of ``signoff sim``, parsing and post-processing included (about 4 s), or of
+ngspice for the slices. The slices are direct ngspice runs of the bench's netlist with the stop time at
+12 us. Time points and iterations come from ``rusage all``. The machine was shared, and the same netlist
+took 786 s and 831 s of transient analysis at tt in two runs, so CPU times differ by several percent
+between runs. The run folders are under build/runs, and the slices under build/cpu/slice.
+
+.. list-table:: 256-clock run, whole run
+   :header-rows: 1
+
+   * - settings
+     - corner
+     - CPU
+     - time points
+     - iterations
+     - ones
+     - bit sequence
+     - run folder
+   * - as in use
+     - tt
+     - 782 s
+     - 73,546
+     - 630,361
+     - 185
+     - reference
+     - cpu_base_tt
+   * - as in use
+     - ss_cold
+     - 713 s
+     - not counted
+     - not counted
+     - 185
+     - reference
+     - cpu_base_ss_cold
+   * - as in use
+     - ss_hot
+     - 798 s
+     - not counted
+     - not counted
+     - 185
+     - reference
+     - cpu_base_ss_hot
+   * - as in use
+     - ff_hot
+     - 655 s
+     - not counted
+     - not counted
+     - 185
+     - reference
+     - cpu_base_ff_hot
+   * - as in use, mod_dc_neg
+     - tt
+     - 788 s
+     - not counted
+     - not counted
+     - 71
+     - reference
+     - cpu_base_neg_tt
+   * - bypass=1
+     - tt
+     - 531 s
+     - 73,917
+     - 633,202
+     - 185
+     - differs from decision 79
+     - cpu_byp_tt
+   * - bypass=1
+     - ss_cold
+     - 502 s
+     - 69,447
+     - 579,395
+     - 185
+     - differs from decision 0
+     - cpu_byp_ss_cold
+   * - bypass=1
+     - ss_hot
+     - 501 s
+     - 68,567
+     - 603,860
+     - 185
+     - differs from decision 23
+     - cpu_byp_ss_hot
+   * - bypass=1
+     - ff_hot
+     - 469 s
+     - 71,393
+     - 514,851
+     - 185
+     - differs from decision 83
+     - cpu_byp_ff_hot
+   * - bypass=1, step ceiling 100 ns, print step 1 ns, stop 131 us
+     - tt
+     - 494 s
+     - 70,261
+     - 626,308
+     - 185
+     - differs from decision 0
+     - cpu_all_tt
+
+The time points and iterations of the tt reference come from a rerun of the same netlist with ``rusage
+all`` (build/cpu/slice/pf_base), which gave the same bits.
+
+.. list-table:: 256-clock run, 12 us slice at tt
+   :header-rows: 1
+
+   * - settings
+     - CPU
+     - time points
+     - iterations
+     - first decisions
+   * - as in use
+     - 68 s
+     - 6,340
+     - 52,168
+     - reference
+   * - bypass=1
+     - 44 s
+     - 6,462
+     - 54,280
+     - equal
+   * - bypass=1, itl4=5 (and itl4=2 on a 3 us slice)
+     - 43 s
+     - 6,462
+     - 54,280
+     - equal, itl4 changes no count
+   * - bypass=1, print step 1 ns
+     - 49 s
+     - 6,406
+     - 53,759
+     - equal
+   * - bypass=1, step ceiling 50 ns
+     - 45 s
+     - 6,248
+     - 52,702
+     - first decision differs
+   * - bypass=1, step ceiling 100 ns
+     - 46 s
+     - 6,153
+     - 52,590
+     - first decision differs
+
+.. list-table:: charge-transfer run
+   :header-rows: 1
+
+   * - settings
+     - corner
+     - CPU
+     - time points
+     - charge_error_spread_pct, charge_error_max_pct, charge_gain, charge_null_error_pct
+     - run folder
+   * - as in use
+     - tt
+     - 1001 s
+     - not counted
+     - 0.0533404, 0.0362243, 0.999627, 0.0099963
+     - cpu_base_ct_tt
+   * - as in use
+     - ss_cold
+     - 1012 s
+     - not counted
+     - 0.0339322, 0.0210188, 0.999448, 0.00718455
+     - cpu_base_ct_ss_cold
+   * - as in use
+     - ss_hot
+     - 967 s
+     - not counted
+     - 0.0386419, 0.0240693, 0.999365, 0.00672645
+     - cpu_base_ct_ss_hot
+   * - as in use
+     - ff_hot
+     - 918 s
+     - not counted
+     - 0.0780329, 0.0513619, 0.999591, 0.0143403
+     - cpu_base_ct_ff_hot
+   * - klu
+     - tt
+     - 647 s
+     - 164,104
+     - 0.0533399, 0.0362243, 0.999627, 0.00999586
+     - cpu_ct_klu_tt
+   * - klu
+     - ss_cold
+     - 701 s
+     - 156,428
+     - 0.0339309, 0.0210176, 0.999448, 0.00718493
+     - cpu_ct_klu_ss_cold
+   * - klu
+     - ss_hot
+     - 700 s
+     - 168,231
+     - 0.0386424, 0.0240704, 0.999365, 0.00672651
+     - cpu_ct_klu_ss_hot
+   * - klu
+     - ff_hot
+     - 670 s
+     - 162,922
+     - 0.0780333, 0.0513619, 0.999591, 0.0143403
+     - cpu_ct_klu_ff_hot
+   * - klu, bypass=1
+     - tt
+     - 578 s
+     - 174,163
+     - 0.0480246, 0.0319322, 0.999658, 0.010085
+     - cpu_ct_klu_bypass_tt
+
+Result
+------
+
+No attempt reaches 8 minutes with the bit sequence kept. Device bypass is the largest gain on the
+256-clock run (469 to 531 s against 655 to 798 s). It keeps the count of ones at every corner and moves
+the supply current at tt from 164.009 to 164.041 uA, but it changes the sequence at every corner, as any
+setting that moves a time point can. With a 100 ns step ceiling, a 1 ns print step and the stop at 131
+us as well, the run at tt takes 494 s and was not repeated at the other corners. The bypass attempt was
+not run on mod_dc_neg.
+
+On the charge-transfer run, KLU takes 647 to 701 s against 918 to 1012 s. It moves the figures in their
+fifth and sixth significant digits (the spread at tt by 5e-7 %). Bypass moves the spread at tt by
+0.005 %, half the limit, and does not suit this bench at any budget. The points spent on the clock edges
+come from the tolerances that the figure needs, so the run stays above 8 minutes with either solver.
+
+The rows of the 256-clock runs judge the count of ones, which no attempt moved, and the exact sequence
+is decided by numerical detail from the first decision on. The 256-clock benches therefore run with
+device bypass, and the charge-transfer run with KLU, whose change lies far below the figure's limit.
+Both stay above 8 minutes at some corner, and the 256-clock run's budget stays open in signoff/pending
+with these figures.

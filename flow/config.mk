@@ -1,0 +1,24 @@
+export DESIGN_NAME = selftest
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/selftest.sv
+export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# abc reads the period in ps, while the flow would pass on the SDC's 500 (ns) as it stands
+export ABC_CLOCK_PERIOD_IN_PS = 500000
+export ABC_AREA = 1
+
+# timing repair at both sign-off corners
+SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.5
+
+# floorplan
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.55
+export TNS_END_PERCENT = 100
+export OR_SEED = 1

@@ -1,0 +1,33 @@
+current_design selftest
+
+# clock from the CLK receiver
+create_clock -name clk -period 500 [get_ports clk]
+set_clock_uncertainty -setup 0.5 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
+set_input_transition 0.3 [get_ports clk]
+
+# bit from the SR latch, valid after the comparator decides on p1
+set_input_delay -clock clk -max 60 [get_ports bitstream]
+set_input_delay -clock clk -min 2 [get_ports bitstream]
+set_input_transition 1.0 [get_ports bitstream]
+
+# reset released by the clock generator a few ns after CLK rises
+set_input_delay -clock clk -max 10 [get_ports rst_n]
+set_input_delay -clock clk -min 2 [get_ports rst_n]
+set_input_transition 0.5 [get_ports rst_n]
+
+# asynchronous test request
+# only the first synchroniser flop sees test, so a bound from the port covers that path alone
+set_input_delay -clock clk 0 [get_ports test]
+set_input_transition 0.5 [get_ports test]
+set_max_delay 10 -ignore_clock_latency -from [get_ports test]
+set_false_path -hold -from [get_ports test]
+
+# outputs into the analog switch logic
+set_output_delay -clock clk -max 50 [get_ports {short done pass}]
+set_output_delay -clock clk -min 0 [get_ports {short done pass}]
+set_load 0.010 [get_ports {short done pass}]
+
+# sign-off derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

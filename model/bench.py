@@ -1,0 +1,314 @@
+"""Command benches `model` and `agree`: block decks at this corner through signoff's header and netlist, then the model.
+
+    python3 model/bench.py model    SNDR at -6 dBFS over 2^17 clocks, and with each effect alone
+    python3 model/bench.py agree    ones density of the model and the transistors over the same 256 clocks
+    python3 model/bench.py noise    in-band noise of the model with its noise sources alone
+"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
+
+import density  # noqa: E402
+import modulator  # noqa: E402
+import noise  # noqa: E402
+import parameters  # noqa: E402
+import spectrum  # noqa: E402
+import waves  # noqa: E402
+
+CLOCK_RATE = 2e6
+BAND = 1e3
+CLOCKS = 2**17
+SIGNAL_DBFS = -6.0
+SIGNAL_FREQUENCY = 260.0
+SEED = 20261225
+COMPARATOR_SEEDS = (11, 12, 13)
+AGREE_INPUT = 0.27
+AGREE_CLOCKS = 256
+CELLS = ("ota", "cmfb", "bootsw", "bootref", "strongarm", "srlatch", "clockgen", "bias")
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def deck(source, folder, name, mismatch_seed=None):
+    """A runnable copy of a bench deck: signoff's header and cells, the deck's own lines, the corner's parameters last.
+
+    The deck's includes of listed cells are dropped, other includes are made absolute, and the header's
+    .param lines are repeated at the end, so that they override the deck's own vdd.
+    """
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if mismatch_seed is not None:
+        header = re.sub(r"(?im)^\.param\s+mc_mm_switch\s*=\s*0", ".param MC_MM_SWITCH=1", header)
+        header = re.sub(r"(?im)^\.option\s+seed\s*=\s*\d+", f".option seed={mismatch_seed}", header)
+        if "MC_MM_SWITCH=1" not in header or f"seed={mismatch_seed}" not in header:
+            raise BenchError("the header has no mismatch switch or seed to set")
+    source = ROOT / source
+    lines = source.read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = (source.parent / match.group(1)).resolve()
+            if target.parent == ROOT / "circuits" and target.stem in CELLS:
+                continue
+            line = f".include {target}"
+        body.append(line)
+    if body and body[-1].strip().lower() == ".end":
+        body.pop()
+    overrides = [line for line in header.splitlines() if line.lower().startswith(".param")]
+    text = "\n".join(
+        [lines[0], header, f".include {os.environ['SIGNOFF_NETLIST']}", *body, *overrides, ".end", ""]
+    )
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def simulate(path, minutes):
+    """Run ngspice in the deck's folder; its log is returned, and any failure stops the bench."""
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=path.parent,
+            capture_output=True,
+            text=True,
+            timeout=60 * minutes,
+        )
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{path.name} did not finish within {minutes} minutes") from None
+    log = result.stdout + result.stderr
+    path.with_suffix(".log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise BenchError(f"{path.name} failed (exit {result.returncode}); its log is {path.with_suffix('.log')}")
+    return log
+
+
+def temperature():
+    try:
+        return float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set to a number") from None
+
+
+def noise_parameters(folder):
+    """The ota's gain and noise and the comparator's noise."""
+    found = {}
+    simulate(deck("benches/model_ota.sp", folder, "model_ota"), 20)
+    found["gain"] = parameters.gain_table(folder / "gain.txt")
+    for integrator in (1, 2):
+        white, frequencies, flicker, floor, bandwidth = parameters.ota_noise(folder / f"noise_int{integrator}.txt", CLOCK_RATE)
+        found[f"ota{integrator}"] = (white, frequencies, flicker)
+        found[f"ota{integrator}_floor"] = floor
+        found[f"ota{integrator}_bandwidth"] = bandwidth
+
+    log = simulate(deck("benches/model_comparator.sp", folder, "model_comparator"), 10)
+    decide_ns = parameters.printed(log, "decide_ns")
+    found["comparator_noise"] = parameters.comparator_noise(folder / "comparator_noise.txt", decide_ns)
+    return found
+
+
+def block_parameters(folder, with_charge):
+    """Everything the model takes from this corner's blocks."""
+    found = noise_parameters(folder)
+    offsets = []
+    for seed in COMPARATOR_SEEDS:
+        log = simulate(deck("benches/comparator_offset.sp", folder, f"comparator_offset_{seed}", mismatch_seed=seed), 10)
+        offsets.append(parameters.printed(log, "vos_mv") * 1e-3)
+    found["comparator_offsets"] = offsets
+
+    simulate(deck("benches/integ_step.sp", folder, "integ_step"), 20)
+    found["step1"], found["step2"], found["phase"] = parameters.step_errors(folder / "step.txt")
+
+    if with_charge:
+        simulate(deck("benches/charge_transfer.sp", folder, "charge_transfer"), 45)
+        found["charge"], found["charge_figures"] = parameters.charge_error(folder / "charge.txt")
+    return found
+
+
+def build(found, charge):
+    """The modulator of this corner; the first integrator's step error is the charge fit or the settled step."""
+    first = modulator.Integrator(modulator.CS1, modulator.CI1, modulator.CP1, gain_table=found["gain"])
+    first.step_error = found["charge"] if charge else (found["step1"],)
+    second = modulator.Integrator(
+        modulator.CS2, modulator.CI2, modulator.CP2, dac=modulator.CD2, gain_table=found["gain"], step_error=(found["step2"],)
+    )
+    offset = max(found["comparator_offsets"], key=abs)
+    return modulator.Modulator(first, second, comparator_offset=offset)
+
+
+def noises(found, clocks, seed, kinds):
+    rng = np.random.default_rng(seed)
+    sequences = {}
+    celsius = temperature()
+    # every sequence is drawn, used or not, so that switching one effect off leaves the others as they were
+    drawn = {
+        "sampled1": noise.white(modulator.ktc_sigma(modulator.CS1, celsius), clocks, rng),
+        "sampled2": noise.white(modulator.ktc_sigma(modulator.CS2, celsius), clocks, rng),
+        "dac2": noise.white(modulator.ktc_sigma(modulator.CD2, celsius), clocks, rng),
+    }
+    for integrator in (1, 2):
+        white, frequencies, flicker = found[f"ota{integrator}"]
+        drawn[f"ota{integrator}_white"] = noise.white(white, clocks, rng)
+        drawn[f"ota{integrator}_flicker"] = noise.shaped(frequencies, flicker, clocks, CLOCK_RATE, rng)
+    drawn["comparator"] = noise.white(found["comparator_noise"], clocks, rng)
+    if "ktc" in kinds:
+        sequences.update(sampled1=drawn["sampled1"], sampled2=drawn["sampled2"], dac2=drawn["dac2"])
+    for integrator in (1, 2):
+        total = np.zeros(clocks)
+        if "ota_thermal" in kinds:
+            total = total + drawn[f"ota{integrator}_white"]
+        if "ota_flicker" in kinds:
+            total = total + drawn[f"ota{integrator}_flicker"]
+        sequences[f"ota{integrator}"] = total
+    if "comparator" in kinds:
+        sequences["comparator"] = drawn["comparator"]
+    return modulator.Noise(**sequences)
+
+
+def ideal():
+    return modulator.Modulator()
+
+
+def with_effects(found, kinds, charge):
+    """A modulator with only the listed static effects of this corner."""
+    model = ideal()
+    if "leakage" in kinds:
+        model.first.gain_table = found["gain"]
+        model.second.gain_table = found["gain"]
+    if "settling" in kinds:
+        model.first.step_error = found["charge"] if charge else (found["step1"],)
+        model.second.step_error = (found["step2"],)
+    if "comparator" in kinds:
+        model.comparator_offset = max(found["comparator_offsets"], key=abs)
+    return model
+
+
+EFFECTS = ("leakage", "settling", "ktc", "ota_thermal", "ota_flicker", "comparator")
+
+
+def sine(clocks):
+    signal_bin = spectrum.coherent_bin(SIGNAL_FREQUENCY, clocks, CLOCK_RATE)
+    amplitude = modulator.FULL_SCALE * 10 ** (SIGNAL_DBFS / 20)
+    return amplitude * np.sin(2 * np.pi * signal_bin * np.arange(clocks) / clocks), signal_bin
+
+
+def sndr_of(model, noise_set, inputs, signal_bin):
+    bits = model.run(inputs, noise_set)
+    band_bin = int(BAND * len(inputs) / CLOCK_RATE)
+    return spectrum.sndr_db(2.0 * bits - 1.0, signal_bin, band_bin), bits
+
+
+def write_spectrum(path, bits):
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(len(bits)) / len(bits))
+    samples = 2.0 * bits - 1.0
+    power = np.abs(np.fft.rfft((samples - samples.mean()) * window)) ** 2
+    # full scale sine under the same window is the 0 dBFS reference
+    reference = (len(bits) * 0.5 / 2) ** 2
+    frequencies = np.fft.rfftfreq(len(bits), 1 / CLOCK_RATE)
+    keep = frequencies <= 100e3
+    np.savetxt(path, np.column_stack([frequencies[keep], 10 * np.log10(power[keep] / reference + 1e-30)]), header="frequency dbfs")
+
+
+def run_model(folder):
+    found = block_parameters(folder, with_charge=True)
+    inputs, signal_bin = sine(CLOCKS)
+
+    model = build(found, charge=True)
+    sndr, bits = sndr_of(model, noises(found, CLOCKS, SEED, EFFECTS), inputs, signal_bin)
+    write_spectrum(folder / "spectrum.txt", bits)
+    say("sndr_db", sndr)
+    say("sndr_ideal_db", sndr_of(ideal(), None, inputs, signal_bin)[0])
+    for effect in EFFECTS:
+        alone = with_effects(found, (effect,), charge=True)
+        say(f"sndr_{effect}_db", sndr_of(alone, noises(found, CLOCKS, SEED, (effect,)), inputs, signal_bin)[0])
+
+    for name, value in found["charge_figures"].items():
+        say(name, value)
+    say("ota_gain_min_db", min(parameters.gain_db(found["gain"], output) for output in np.linspace(-0.3, 0.3, 13)))
+    for integrator in (1, 2):
+        say(f"ota{integrator}_white_nv", found[f"ota{integrator}_floor"] * 1e9)
+        say(f"ota{integrator}_white_uv_rms", found[f"ota{integrator}"][0] * 1e6)
+    say("comparator_noise_uv", found["comparator_noise"] * 1e6)
+    say("comparator_offset_mv", max(found["comparator_offsets"], key=abs) * 1e3)
+    say("step2_error_ppm", found["step2"] * 1e6)
+    record(folder, found)
+
+
+def run_agree(folder):
+    found = block_parameters(folder, with_charge=False)
+    simulate(deck("benches/mod_dc.sp", folder, "mod_dc"), 45)
+    try:
+        transistors = density.ones_density(waves.read(folder / "bits.txt"))
+    except waves.WaveError as error:
+        raise BenchError(f"mod_dc: {error}") from None
+    model = build(found, charge=False)
+    inputs = np.full(AGREE_CLOCKS, AGREE_INPUT)
+    bits = model.run(inputs, noises(found, AGREE_CLOCKS, SEED, EFFECTS))
+    modelled = float(bits.mean())
+    say("density_model", modelled)
+    say("density_transistors", transistors)
+    say("density_error", abs(modelled - transistors))
+    record(folder, found)
+
+
+def run_noise(folder):
+    found = noise_parameters(folder)
+    inputs, signal_bin = sine(CLOCKS)
+    kinds = ("ktc", "ota_thermal", "ota_flicker", "comparator")
+    model = ideal()
+    model.first.gain_table = model.second.gain_table = found["gain"]
+    snr, _ = sndr_of(model, noises(found, CLOCKS, SEED, kinds), inputs, signal_bin)
+    signal_rms = modulator.FULL_SCALE * 10 ** (SIGNAL_DBFS / 20) / np.sqrt(2)
+    say("snr_db", snr)
+    say("inband_noise_uv", 1e6 * signal_rms / 10 ** (snr / 20))
+    for integrator in (1, 2):
+        say(f"ota{integrator}_white_nv", found[f"ota{integrator}_floor"] * 1e9)
+    frequencies, flicker = found["ota1"][1], found["ota1"][2]
+    say("ota1_flicker_nv_100hz", float(np.interp(100.0, frequencies, flicker)) * 1e9)
+
+
+def record(folder, found):
+    """The parameters in a form that the datasheet's scripts can read."""
+    plain = {}
+    for name, value in found.items():
+        if isinstance(value, tuple) and len(value) == 3 and isinstance(value[1], np.ndarray):
+            value = value[0]
+        if isinstance(value, np.ndarray):
+            value = value.tolist()
+        elif isinstance(value, tuple):
+            value = [item.tolist() if isinstance(item, np.ndarray) else item for item in value]
+        plain[name] = value
+    (folder / "parameters.json").write_text(json.dumps(plain, indent=1, default=float))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("model", "agree", "noise"))
+    args = parser.parse_args()
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise BenchError(f"{name} is not set: this command runs under signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    {"model": run_model, "agree": run_agree, "noise": run_noise}[args.bench](folder)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, parameters.ParameterError, noise.NoiseError, spectrum.SpectrumError) as error:
+        sys.exit(f"{Path(sys.argv[0]).stem}: {error}")

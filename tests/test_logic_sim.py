@@ -1,0 +1,57 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "rtl" / "logic_sim.py"
+sys.path.insert(0, str(ROOT / "rtl"))
+
+import logic_sim
+
+
+def read(name):
+    return (CASES / f"logic_{name}.txt").read_text()
+
+
+def test_failures_counted():
+    assert logic_sim.figure(read("two_failures"), "failures", "failure") == 2
+
+
+def test_reset_unknowns_counted():
+    assert logic_sim.figure(read("one_unknown"), "reset_unknowns", "unknown") == 1
+
+
+def test_figures_are_not_swapped():
+    with pytest.raises(logic_sim.LogicError):
+        logic_sim.figure(read("two_failures"), "reset_unknowns", "unknown")
+    with pytest.raises(logic_sim.LogicError):
+        logic_sim.figure(read("one_unknown"), "failures", "failure")
+
+
+@pytest.mark.parametrize("name", ["garbled", "truncated", "short_count", "twice"])
+def test_bad_output_fails(name):
+    with pytest.raises(logic_sim.LogicError):
+        logic_sim.figure(read(name), "failures", "failure")
+
+
+def run_design(design, folder):
+    return subprocess.run([sys.executable, str(SCRIPT), "--design", str(design)], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder)})
+
+
+def test_broken_design_fails(tmp_path):
+    design = tmp_path / "selftest.sv"
+    design.write_text("module selftest (input logic clk\n")
+    run = run_design(design, tmp_path)
+    assert run.returncode != 0
+    assert " = " not in run.stdout
+
+
+def test_missing_design_fails(tmp_path):
+    run = run_design(tmp_path / "absent.sv", tmp_path)
+    assert run.returncode != 0
+    assert " = " not in run.stdout

@@ -83,16 +83,21 @@ Ports
 | port | direction | description |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply 1.62 to 1.98 V, ground |
+| VDDD | supply | self-test logic supply, equal to VDDA |
 | VINP, VINN | input | differential input, common mode 0.9 V, ±0.6 V differential full scale; beyond full scale, or with the common mode away from 0.9 V, a plate moves away from its reference, where no limiter acts |
 | VREFP, VREFN | input | references, 1.2 V and 0.6 V; while the modulator runs, about a quarter of the OTA's top-source current (2 to 6 µA) flows out of VREFP and into VREFN to bias the DAC's current limiters |
 | VCM | input | 0.9 V, output common mode of both integrators |
 | CLK | input | 2 MHz, 50 % duty |
 | PD | input | power-down, high is off, asynchronous |
-| SHORT | input | joins the first sampling capacitors' bottom plates in place of the input (driven by the self-test controller once it exists) |
+| TEST | input | self-test request, asynchronous, acted on at its rising edge |
 | BIT | output | bitstream, valid from the rise of p1 plus the comparator delay |
-| RSTN | output | low in power-down and through the wake hold |
+| RSTN | output | low in power-down and through the wake hold; resets the self-test controller |
+| DONE | output | self-test finished, held until the next request or PD |
+| PASS | output | self-test count of ones within 128 ± 12, valid while DONE is high |
 
-The ports TEST, DONE and PASS of the self-test controller are not built yet (see signoff/pending).
+SHORT runs from the self-test controller to the modulator's input switches, and joins the first
+sampling capacitors' input plates to VCM in place of the input. The modulator's netlist keeps it as a
+port, so a test system can also drive it directly.
 
 Operation
 ---------
@@ -123,6 +128,16 @@ The bias core is a constant-gm core in weak inversion, whose current moves 1.9 t
 and ff_hot. Integrator 2's bottom plates carry 100 fF each, which divides the turn-off charge of its
 sampling and join switches while the plates float in the non-overlap gaps.
 
+Self-test
+---------
+
+The controller (rtl/selftest.sv) is held in reset while RSTN is low. TEST passes two flops that reset
+to 1 before its edge detector, so that a request close to a CLK edge is never lost and a TEST held high
+through reset starts nothing. On a rising TEST the controller asserts SHORT, waits 32 clocks, counts the
+ones of the next 256 bits, then raises DONE as SHORT falls, and sets PASS when the count lies within
+116 to 140. BIT is sampled at the rising edge of CLK, which takes the previous clock's decision. A
+request during a test is ignored, and a new one after DONE starts again.
+
 Layout
 ------
 
@@ -144,7 +159,7 @@ Two commands do the whole set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make` | builds the gm/ID and delay tables, prints the sizes, converts at +0.45 full scale at the typical corner and prints the ones density beside the ideal loop's (about 25 minutes, most of it the 256-clock run) |
-| `make test` | what CI runs: the tables, the sizing scripts, the measurement tests, `signoff run` on every configuration in signoff/, and the list of open items (about 35 minutes on 8 cores) |
+| `make test` | what CI runs: the tables, the sizing scripts, the measurement tests, the OTA's extraction, `signoff run` on every configuration in signoff/, and the list of open items |
 
 While designing, one bench at one corner is run with `signoff sim signoff/azuregauge.toml BENCH --corner tt`.
 Other targets:
@@ -155,10 +170,14 @@ Other targets:
 | `make lod` | checks that every gate of every matched array of the OTA lies at least 5 µm from its diffusion edge |
 | `make extract` | extracts the OTA with Magic (merge conservative, capacitance only) into build/layout/ota.spice, which every bench simulates |
 | `make crossings` | runs each block's shortest bench at the corners that the specification's ranges allow beyond the locked four (doc/crossings.rst), outside CI |
+| `make flow` | places and routes the self-test controller with the stock OpenROAD flow into build/flow and prints its violations, slack and leakage |
+| `make selftest-tran` | runs the whole self-test on transistors at typical, the controller in Icarus through d_cosim (about 15 minutes on one thread), outside CI |
+| `make datasheet RUN="..."` | writes doc/results.rst and the datasheet's curves from the last `make test` in this tree |
 
-The project needs these tools: ngspice 45, Python 3 with NumPy, pytest and gdstk (matplotlib to redraw
-the layout plot), GNU make, Magic, netgen and KLayout, the SKY130 PDK (sky130A under PDK_ROOT) and
-signoff, the sign-off command. Only a last line of `SIGNOFF PASS` from
+The project needs these tools: ngspice 45 with its XSPICE code models, Python 3 with NumPy, pytest and
+gdstk (matplotlib to redraw the plots), GNU make, Magic, netgen and KLayout, Icarus Verilog, Yosys with
+read_slang, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME and OpenSTA, the SKY130 PDK (sky130A and
+sky130_fd_sc_hd under PDK_ROOT) and signoff, the sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending,
 which CI prints.
 
@@ -170,8 +189,10 @@ Layout of the project
 | circuits/ | one cell a file: ota, cmfb, bootsw, bootref, strongarm, srlatch, clockgen, bias, and the levels above (integrator, modulator) |
 | benches/ | ngspice decks and the Python measurements that read their tables |
 | sizing/ | gm/ID and delay tables, and the sizing scripts |
-| model/ | the ideal loop (the behavioural model is not built yet) |
+| model/ | the ideal loop, the model's difference equations, its noise sequences, spectrum and parameter readers, and the command of the model, agree and noise benches |
+| rtl/ | the self-test controller, its self-checking testbench and reset test, and their Icarus runner |
+| flow/ | the stock OpenROAD flow's configuration, constraints and run script, sign-off timing, and the layout plot's generator |
 | layout/ | the OTA's gdstk script, the LOD check, the Magic extraction script and the layout plot's generator |
-| signoff/ | the sign-off configurations (the models one and the drawn OTA's), the locked limits, the pending list, and the crossings' configuration outside CI |
+| signoff/ | the sign-off configurations (the models one and the drawn OTA's), the locked limits, the pending list, and the configurations of the crossings and of the self-test on transistors, both outside CI |
 | tests/ | tests of the measurement code and the LOD check, with the inputs that the project wrote in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the crossings, the design failure notes and the layout plot |
+| doc/ | the datasheet with its generated results table and curves (and their generators), the design review, the crossings, the simulation-time note and the design failure notes |
