@@ -51,10 +51,10 @@ CROSSINGS := signoff/crossings/crossings.toml
 CROSSED := ss_cold_high,ff_hot_low,ff_cold_high
 
 # each block's shortest bench at the crossings, outside CI
-# the corners after each colon are the two passive crossings that are worst for that block
+# the corners after each colon are the passive crossings that are worst for that block
 crossings: extract
 	@failed=""; \
-	for run in ota_loop:ss_lowrc_cold_low,ff_highrc_hot_low \
+	for run in ota_loop:ss_lowrc_cold_low,ff_highrc_hot_low,ss_lowrc_hot_low \
 		bootsw_ron:ss_lowrc_hot_low,ff_highrc_cold_high \
 		comparator:ss_lowrc_cold_low,ff_highrc_hot_high \
 		clock_phases:ss_lowrc_hot_high,ff_highrc_cold_low \

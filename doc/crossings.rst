@@ -402,6 +402,15 @@ resistors set in the bias core (bias_start draws 40.6 uA of bias supply at ff_ho
 OTA's 8 um long sinks and its PMOS cascodes leave saturation at the ends of the swing (note on the
 OTA swing at higher current). The case stands in signoff/pending.
 
+**OTA gain at ss_lowrc_hot_low.** The table's run did not take ota_loop to this corner. A later
+run on the same netlist (note on the crossing attempts) gives 53.8 dB there, below the ff_hot_low
+figure, for the same reason: the current of low resistors at 85 C and 1.62 V. `make crossings` now
+runs ota_loop at this corner as well, and the case stands in signoff/pending.
+
+Three recorded attempts on each of these misses are in the note on the crossing attempts. The only
+changes that met a row used a diffusion resistor in the bias core, which is not among the devices that
+the specification allows.
+
 Every other row is met at every crossing, the summing-node and top-plate minima among them (-0.102
 to -0.128 V).
 

@@ -8,7 +8,7 @@ integrator 2's output by the offset, and that output must stay within the ±0.23
 gain holds.
 
 The pair is now 4 µm by 0.5 µm, 13 times the gate area. The same 30 samples give a sigma of 6.3 mV
-and a mean ± 3σ of −20.1 / +17.7 mV (signoff sim of comparator_offset with 30 samples, working tree
-after the self-test controller was added). The decision at 1 mV takes 2.05 ns at ss_cold, faster than
-before because the wider pair has more gm, and the kickback onto integrator 2's output is 5.6 to
-12.8 mV over the four corners (comparator bench, same tree).
+and a mean ± 3σ of −20.1 / +17.7 mV, and the decision at 1 mV takes 2.05 ns at ss_cold against 2.8 ns
+before, because the wider pair has more gm (clean-clone CI run of commit 36effc6; the first run of the
+change, a `signoff sim` on a working copy, gave the same figures). The kickback onto integrator 2's
+output is 5.6 to 12.8 mV over the four corners (comparator bench, same run).

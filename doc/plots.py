@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
 
 import modulator  # noqa: E402
+import wake_cm  # noqa: E402
 import waves  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -95,24 +96,29 @@ def density(spec, table, output, run):
 
 
 def wake(spec, table, output, run):
+    """Common mode sampled as the wake bench samples it, just before each phase ends, from 1 us before PD falls."""
     wake_us = table.get("wake")
     if not wake_us:
         raise PlotError("no wake row in values.csv")
     worst = max(wake_us, key=wake_us.get)
     data = waves.read(corner_folder(spec, "wake", worst) / "wake.txt")
-    time = np.array(data["time"]) * 1e6
+    falls = waves.crossings(data["time"], data["v(pd)"], waves.supply(data) / 2, rising=False)
+    if not falls:
+        raise PlotError("PD never falls in the wake run")
+    samples = wake_cm.strobes(data, falls[0])
     figure, axes = plt.subplots(figsize=SIZE)
-    vcm = np.array(data["v(vcm)"])
-    for first, second, label in (("v(xdut.y1p)", "v(xdut.y1n)", "integrator 1"), ("v(xdut.y2p)", "v(xdut.y2n)", "integrator 2")):
-        common = (np.array(data[first]) + np.array(data[second])) / 2 - vcm
-        axes.plot(time, 1e3 * common, linewidth=0.7, label=label)
-    axes.plot(time, 50 * np.array(data["v(pd)"]) - 100, color="grey", linewidth=0.7, label="PD (scaled)")
+    for name, label in (("int1", "integrator 1"), ("int2", "integrator 2")):
+        outputs = wake_cm.OUTPUTS[name]
+        errors = [1e3 * wake_cm.common_mode(data, outputs, time) for time in samples]
+        axes.plot([1e6 * (time - falls[0]) for time in samples], errors, ".-", markersize=2, linewidth=0.6, label=label)
     for level in (-10, 10):
         axes.axhline(level, color="black", linestyle=":", linewidth=0.6)
-    axes.set_ylim(-120, 60)
-    axes.set_xlabel("time (us)")
+    axes.axvline(wake_us[worst], color="grey", linestyle="--", linewidth=0.7)
+    axes.set_xlim(0, 1e6 * (samples[-1] - falls[0]))
+    axes.set_ylim(-60, 60)
+    axes.set_xlabel("time from PD fall (us)")
     axes.set_ylabel("output common mode - VCM (mV)")
-    axes.set_title(f"wake at {worst}: {wake_us[worst]:.2f} us from PD release ({run})", fontsize=8)
+    axes.set_title(f"wake at {worst}: {wake_us[worst]:.2f} us ({run})", fontsize=8)
     axes.legend(fontsize=7)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -25,6 +25,8 @@ SOURCES = {
     "ota_alone": "extracted OTA",
 }
 OTHERWISE = "extracted OTA, rest schematic"
+# figures that a model command measures on transistors before it runs the model
+TRANSISTOR_FIGURES = ("model.charge_",)
 
 
 class ResultsError(Exception):
@@ -74,14 +76,19 @@ def cell(value):
     return f"{value:.4g}"
 
 
+def source(figure):
+    if figure.startswith(TRANSISTOR_FIGURES):
+        return OTHERWISE
+    return SOURCES.get(figure.split(".")[0], OTHERWISE)
+
+
 def table(configuration, values):
     lines = []
     for row in rows(configuration):
         found = values.get(row["name"])
-        bench = row["figure"].split(".")[0]
         kind = "stretch" if row.get("stretch") else ("own" if row in rows_of_project(configuration) else "specification")
         if not found:
-            lines.append((row["name"], kind, row.get("unit", ""), limit(row), "not measured", "", "", "", "", SOURCES.get(bench, OTHERWISE)))
+            lines.append((row["name"], kind, row.get("unit", ""), limit(row), "not measured", "", "", "", "", source(row["figure"])))
             continue
         by_corner = {}
         for where, value in found:
@@ -97,7 +104,7 @@ def table(configuration, values):
         verdict = "yes" if all(met(row, value) for value in everything) else "no"
         if row.get("stretch") and "min" not in row and "max" not in row:
             verdict = "reported"
-        lines.append((row["name"], kind, row.get("unit", ""), limit(row), verdict, *columns, SOURCES.get(bench, OTHERWISE)))
+        lines.append((row["name"], kind, row.get("unit", ""), limit(row), verdict, *columns, source(row["figure"])))
     heading = ("row", "kind", "unit", "limit", "met", *CORNERS, "source")
     widths = [max(len(str(line[index])) for line in [heading, *lines]) for index in range(len(heading))]
     rule = " ".join("=" * width for width in widths)
