@@ -2,6 +2,11 @@
 .param wake=200n
 .include modulator_rig.inc
 
+* device bypass cuts a third of the run and leaves the count of ones within a bit at every corner, while the
+* sequence parts after some tens of clocks (note on simulation time); the wake bench runs without it, because
+* with it the static common-mode error at ff_hot doubled
+.option bypass=1
+
 * the step ceiling is 20 ns: left at the print step, the run takes several times as long
 .control
 set num_threads=1

@@ -13,9 +13,7 @@
 .param vdd=1.8
 * gear at the default tolerances: trapezoidal integration, or gear with looser ones, made the strongarm
 * decide wrongly and the bootstrapped switches miss a short turn-on; klu is faster on this matrix
-* device bypass cuts a third of the run and keeps the count of ones at every corner, while the sequence
-* parts after some tens of clocks, as it does under any change of time points (note on simulation time)
-.option klu method=gear bypass=1
+.option klu method=gear
 
 .include supplies.inc
 

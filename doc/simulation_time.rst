@@ -298,3 +298,13 @@ is decided by numerical detail from the first decision on. The 256-clock benches
 device bypass, and the charge-transfer run with KLU, whose change lies far below the figure's limit.
 Both stay above 8 minutes at some corner, and the 256-clock run's budget stays open in signoff/pending
 with these figures.
+
+Bypass was first set in the rig that the wake bench shares with the 256-clock benches. In the
+clean-clone CI run of commit 36effc6 the static common-mode error after wake at ff_hot came to 4.65 mV
+(integrator 1) and 4.62 mV (integrator 2) against 2.4 and 2.1 mV without bypass, and a second clean
+clone of the same circuits gave 5.69 mV for integrator 2, past the 5 mV row. The second clone's
+extraction lists the OTA's capacitors in another order, which moves the figures by that much once
+bypass skips the slow common-mode settling. Bypass is now set only for the 256-clock benches, and the
+wake bench runs without it: 3.18 and 2.85 mV at ff_hot and 2.67 and 2.38 mV at tt (signoff sim of
+wake on the working tree after commit b54bc11). In the same CI run, with the larger comparator pair as well, the count of
+ones was 184 at ss_hot and 186 at ff_hot, against 185 at tt and ss_cold.
