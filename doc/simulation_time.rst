@@ -306,5 +306,6 @@ clone of the same circuits gave 5.69 mV for integrator 2, past the 5 mV row. The
 extraction lists the OTA's capacitors in another order, which moves the figures by that much once
 bypass skips the slow common-mode settling. Bypass is now set only for the 256-clock benches, and the
 wake bench runs without it: 3.18 and 2.85 mV at ff_hot and 2.67 and 2.38 mV at tt (signoff sim of
-wake on the working tree after commit b54bc11). In the same CI run, with the larger comparator pair as well, the count of
-ones was 184 at ss_hot and 186 at ff_hot, against 185 at tt and ss_cold.
+wake on the working tree after commit b54bc11). In the same CI run, with the larger comparator pair of the first attempt in the note
+on the comparator offset as well, the count of ones was 184 at ss_hot and 186 at ff_hot, against 185
+at tt and ss_cold. That pair was taken back, and the figures in this paragraph were all run with it.
