@@ -103,7 +103,7 @@ starts again. A request during a test is ignored. One test takes 289 clocks (145
 Characteristics
 ---------------
 
-The results table below is written by doc/results.py from the clean-clone CI run of commit 36effc6,
+The results table below is written by doc/results.py from the clean-clone CI run of commit 0b324e1,
 a whole `signoff run` of each configuration.
 Rows marked *specification* are the locked rows of the specification, *own* rows are the project's
 design targets, and stretch rows are printed but gate nothing. Figures from the model are estimates:
@@ -117,16 +117,16 @@ LVS, in 9505 µm², in the same run.
 
 The model's SNDR with each effect alone shows what limits the conversion. At ff_hot, the corner with
 the lowest SNDR (85.5 dB), OTA flicker noise alone leaves 90.0 dB, OTA thermal noise 91.8 dB, kT/C noise
-93.4 dB, integrator settling 94.3 dB, the comparator's offset and noise 126.3 dB and the leakage
+93.4 dB, integrator settling 94.3 dB, the comparator's offset and noise 126.0 dB and the leakage
 125.8 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run).
 
 The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim)
-raised PASS at tt with 128 ones counted, on commit 36effc6.
+raised PASS at tt with 128 ones counted, on commit 0b324e1.
 
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the same run (CI run of commit 36effc6).
+The curves are drawn by doc/plots.py from the same run (CI run of commit 0b324e1).
 
 .. figure:: datasheet_spectrum.png
 
