@@ -22,6 +22,31 @@ return. Integrator 1 followed integrator 2, which it reaches through integrator 
 capacitors. The comparator's common-mode kick on integrator 2's outputs grows with the pair's gate
 capacitance, and the switched-capacitor CMFB removes it slowly at ss_cold.
 
-The pair is back at 1 µm by 0.15 µm, and the offset row stands in signoff/pending with this attempt.
-A smaller step in area, or a preamplifier or input switches that keep the kick off integrator 2, are
-the next attempts.
+The pair is back at 1 µm by 0.15 µm, and the offset row stands in signoff/pending.
+
+Two smaller steps in area followed, each on a copy of commit 0b324e1 with only the pair changed
+(`signoff sim` of comparator_offset with 30 samples at tt, and of wake at ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - pair
+     - offset, mean ± 3σ
+     - wake at ss_cold
+   * - 1
+     - 4 µm by 0.5 µm
+     - −20.1 / +17.7 mV
+     - 5.12 µs and 7.62 µs (two extraction orders)
+   * - 2
+     - 2 µm by 0.3 µm
+     - −36.5 / +32.9 mV
+     - 2.12 µs
+   * - 3
+     - 2 µm by 0.5 µm
+     - −28.4 / +25.3 mV
+     - 5.62 µs
+
+Attempt 2 meets both rows in these single runs, and wake matches the old pair's 2.12 µs. It is not in
+the netlist yet, because the whole sign-off has not been run with it, and attempt 1 showed that wake
+at ss_cold moves by microseconds with the order in which the extraction lists the OTA's capacitors.
