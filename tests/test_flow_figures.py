@@ -9,6 +9,7 @@ import flow_figures
 from flow_figures import FlowReportError, antenna_violations, route_violations, timing
 
 ROOT = Path(__file__).resolve().parents[1]
+# logs and reports of the flow's own runs, with the run folder in each path cut to build/flow
 CASES = ROOT / "tests" / "cases" / "flow"
 RUN = Path("sky130hd/selftest/base")
 
