@@ -141,14 +141,8 @@ def block_parameters(folder, with_charge):
 
 
 def build(found, charge):
-    """The modulator of this corner; the first integrator's step error is the charge fit or the settled step."""
-    first = modulator.Integrator(modulator.CS1, modulator.CI1, modulator.CP1, gain_table=found["gain"])
-    first.step_error = found["charge"] if charge else (found["step1"],)
-    second = modulator.Integrator(
-        modulator.CS2, modulator.CI2, modulator.CP2, dac=modulator.CD2, gain_table=found["gain"], step_error=(found["step2"],)
-    )
-    offset = max(found["comparator_offsets"], key=abs)
-    return modulator.Modulator(first, second, comparator_offset=offset)
+    """The modulator of this corner with every effect; integrator 1's step error is the charge fit or the settled step."""
+    return with_effects(found, EFFECTS, charge)
 
 
 def noises(found, clocks, seed, kinds):
