@@ -2,6 +2,11 @@ wake: whole modulator, 20 us in power-down, then release with the clock running
 .param vid=0 wake=20u
 .include modulator_rig.inc
 
+* trtol=1 (default 7): at 7 the step crossed a cmfb drive edge in one 0.7 ns step at ss_cold and left the
+* bootstrapped cmfb switches unstarted for part of the wake hold (note on the wake step control); the
+* 256-clock benches keep 7 for their cpu time, with the same count of ones at tt
+.option trtol=1
+
 * start from a long sleep: boost capacitors of the cmfb switches empty, outputs and cmfb capacitors off target
 .ic v(xdut.xint1.xcore.xcmfb.xs1.top)=0 v(xdut.xint1.xcore.xcmfb.xs1.bot)=0 v(xdut.xint1.xcore.xcmfb.xs1.gate)=0
 .ic v(xdut.xint1.xcore.xcmfb.xs2.top)=0 v(xdut.xint1.xcore.xcmfb.xs2.bot)=0 v(xdut.xint1.xcore.xcmfb.xs2.gate)=0

@@ -70,8 +70,8 @@ xcsp tp bp sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcsn tn bn sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * top plate: vssa in p1, summing node in p2
-xtgp tp p1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 0.5 kohm, tau 0.5 ns
-xtgn tn p1 vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgp tp p1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58    $ 2 kohm, tau 2 ns; narrow, because its turn-off charge splits between vssa and the input path by an input-dependent share (note on the sampled charge)
+xtgn tn p1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtsp tp p2 sp vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtsn tn p2 sn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

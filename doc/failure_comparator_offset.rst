@@ -19,8 +19,8 @@ another order, against the 5 µs limit. The same bench with the old pair gave 2.
 (`signoff sim` of wake at ss_cold on a copy of that tree with the old comparator). During the wake
 hold the common modes rose to about 120 mV, and after the release they took several microseconds to
 return. Integrator 1 followed integrator 2, which it reaches through integrator 2's sampling
-capacitors. The comparator's common-mode kick on integrator 2's outputs grows with the pair's gate
-capacitance, and the switched-capacitor CMFB removes it slowly at ss_cold.
+capacitors. That was taken for the comparator's common-mode kick on integrator 2's outputs, which
+grows with the pair's gate capacitance; the section on wake below shows that it was not.
 
 The pair is back at 1 µm by 0.15 µm, and the offset row stands in signoff/pending.
 
@@ -47,6 +47,21 @@ Two smaller steps in area followed, each on a copy of commit 0b324e1 with only t
      - −28.4 / +25.3 mV
      - 5.62 µs
 
-Attempt 2 meets both rows in these single runs, and wake matches the old pair's 2.12 µs. It is not in
-the netlist yet, because the whole sign-off has not been run with it, and attempt 1 showed that wake
-at ss_cold moves by microseconds with the order in which the extraction lists the OTA's capacitors.
+Attempt 2 met both rows in these single runs, and wake matched the old pair's 2.12 µs.
+
+Wake at ss_cold, again
+----------------------
+
+Attempt 2 was then run through wake at ss_cold with the extractions of four clean clones, and so was
+the old pair. The old pair gave 4.62, 1.62, 4.12 and 1.62 µs and attempt 2 gave 1.62, 6.62, 1.62
+and 1.87 µs, so the slow wakes did not follow the pair. They came from the wake bench's step control,
+which let a 0.7 ns step cross the CMFB drive edges and left the bootstrapped CMFB switches unstarted
+for part of the hold (note on the wake step control). With ``trtol=1`` in the wake bench, wake at
+ss_cold was 1.624 µs for the old pair, for attempt 1 and for attempt 2, each with two extraction
+orders, and the static common-mode errors were 1.66 to 1.72 mV for integrator 1.
+
+Attempt 1, 4 µm by 0.5 µm, is now in the netlist, because it leaves the most room in the offset row.
+With it the corrected wake bench gives 0.87 to 1.87 µs over the four corners, and the comparator bench
+decides in 0.97 to 2.05 ns with a kick onto integrator 2's outputs of 5.6 to 12.8 mV (``signoff sim``
+of wake and comparator at every corner on a working copy). The self-test on transistors passed with
+this pair on commit 36effc6.

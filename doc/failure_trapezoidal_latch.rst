@@ -14,3 +14,7 @@ wake took 7.1 us. With the default tolerances the same circuit closed every time
 
 Every transient deck of the modulator and the integrators now runs with method=gear at ngspice's
 default tolerances. Only the step ceiling is raised, to 20 ns, where nothing switches.
+
+The default trtol of 7 was not enough either: with some extraction orders the same failure came back
+in the wake hold at ss_cold, and the wake bench now runs with trtol = 1 (note on the wake step
+control).
