@@ -103,7 +103,7 @@ starts again. A request during a test is ignored. One test takes 289 clocks (145
 Characteristics
 ---------------
 
-The results table below is written by doc/results.py from the clean-clone CI run of commit 0b324e1,
+The results table below is written by doc/results.py from the clean-clone CI run of commit 48ce7b4,
 a whole `signoff run` of each configuration.
 Rows marked *specification* are the locked rows of the specification, *own* rows are the project's
 design targets, and stretch rows are printed but gate nothing. Figures from the model are estimates:
@@ -115,18 +115,18 @@ is taken from .noise of the block at its operating point and turned into seeded 
 The drawn OTA (signoff/ota.toml) has no DRC error in KLayout or Magic and matches its schematic in
 LVS, in 9505 µm², in the same run.
 
-The model's SNDR with each effect alone shows what limits the conversion. At ff_hot, the corner with
-the lowest SNDR (85.5 dB), OTA flicker noise alone leaves 90.0 dB, OTA thermal noise 91.8 dB, kT/C noise
-93.4 dB, integrator settling 94.3 dB, the comparator's offset and noise 126.0 dB and the leakage
-125.8 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run).
+The model's SNDR with each effect alone shows what limits the conversion. At ss_hot, the corner with
+the lowest SNDR (85.7 dB), OTA flicker noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise
+93.4 dB, integrator settling 96.6 dB, the leakage 123.5 dB and the comparator's offset and noise
+127.2 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run).
 
 The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim)
-raised PASS at tt with 128 ones counted, on commit 0b324e1.
+raised PASS at tt with 128 ones counted, on commit 48ce7b4.
 
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the same run (CI run of commit 0b324e1).
+The curves are drawn by doc/plots.py from the same run (CI run of commit 48ce7b4).
 
 .. figure:: datasheet_spectrum.png
 

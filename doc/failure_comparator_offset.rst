@@ -64,4 +64,4 @@ Attempt 1, 4 µm by 0.5 µm, is now in the netlist, because it leaves the most r
 With it the corrected wake bench gives 0.87 to 1.87 µs over the four corners, and the comparator bench
 decides in 0.97 to 2.05 ns with a kick onto integrator 2's outputs of 5.6 to 12.8 mV (``signoff sim``
 of wake and comparator at every corner on a working copy). The self-test on transistors passed with
-this pair on commit 36effc6.
+this pair on commit 36effc6, and again on commit 48ce7b4 (128 ones).

@@ -11,24 +11,26 @@ Cause
 -----
 
 The error per step, measured output step less Cs/Ci (Vin - Vdac), splits into three parts
-(charge-transfer deck at tt with the plates, top plates and summing nodes saved):
+(charge-transfer deck of that run at tt with the plates, top plates and summing nodes saved, run by
+hand without signoff's spice initialisation; its spread was 0.0537 % against the CI run's 0.0533 %):
 
-* a part that follows the input's sign and hardly its size: -30 and +29 uV at the two steps with no
-  ideal charge (Vin = Vdac = -0.6 V and +0.6 V), and about 38 uV at every input of 0.3 V or more;
+* a part that follows the sign of the input: -30 and +29 uV at the two steps with no ideal charge
+  (Vin = Vdac = -0.6 V and +0.6 V);
 * the summing node's end voltage, -y/A, which the output step carries in full and the sampling
   capacitor carries at a quarter: -115 uV at y = +0.3 V, so A is about 2600 (68 dB) here;
 * the bottom plates' end error against the references, 10 uV at full scale, proportional to the step.
 
 The first part is the turn-off charge of the top-plate sampling switch (xtgp, xtgn, gated by p1).
-Its channel charge divides between vssa and the top plate, and the top-plate share runs out through
-Cs and the input bootsw, whose resistance depends on the input through the body effect. The null-step
-error scaled with the switch width: 73, 29 and 10 uV for 4, 2 and 1 um. Divided by the smallest steps
-of 75 mV it was most of the spread.
+Its channel charge divides between vssa and the top plate; the likely reason that the top plate's
+share depends on the input is that it runs out through Cs and the input bootsw, whose resistance
+follows the input through the body effect. The null-step error scaled with the switch width: 73, 29
+and 10 uV for 4, 2 and 1 um (the same hand-run deck). Divided by the smallest steps of 75 mV it was
+most of the spread.
 
 The second part is integrator 1's leakage: the charge that Cs keeps is Cs times the summing node's
 end voltage, so a step that ends at y = +0.3 V moves 0.25 x 115 uV more than one that ends at 0 V. In
 this deck every bit-0 step ends at +|ideal| and every bit-1 step at 0, so the two bits' ratios differ
-by 0.25/A, 0.0094 % at tt. The model carries this term as leakage, from the OTA's gain table.
+by 0.25/A, about 0.0095 % at tt. The model carries this term as leakage, from the OTA's gain table.
 
 Attempts
 --------
@@ -61,12 +63,13 @@ initialisation.
      - 0.0113 %, 0.0114 %
      - not run
 
-The same deck at reltol 1e-6, abstol 1e-15 and vntol 1e-9 moved the baseline by under 0.2 uV a step, so
-the figures are not the solver's.
+The hand-run baseline deck at reltol 1e-6, abstol 1e-15 and vntol 1e-9 moved every step by under
+0.2 uV, so the figures are not the solver's.
 
-Attempt 2 is in the netlist: 2 kOhm and a 2 ns time constant with Cs, well inside the 240 ns of p1 at
-every corner. What remains is the leakage term, 0.25/A at the output reached in the deck: 0.0094 % at
-tt and 0.0148 % at ss_hot, where the summing node ended at -178 uV (A of 1690, 64.5 dB), plus the
+Attempt 2 is in the netlist: an estimated 2 kOhm at tt and a time constant of a few nanoseconds with
+Cs, inside the 235 ns of p1. The clean-clone CI run of commit 48ce7b4 gives 0.0118, 0.0199, 0.0227 and
+0.0124 % at tt, ss_cold, ss_hot and ff_hot. What remains is the leakage term, 0.25/A at the output
+reached in the deck: about 0.0095 % at tt and 0.0148 % at ss_hot, where the summing node ended at -178 uV (A of 1690, 64.5 dB), plus the
 settling tail at the slow corners (15 uV 30 ns before the end at ss_hot). Both need more OTA gain, which
 the attempts of the crossing note could not give, so charge_transfer_spread stays pending. The model
 gives the settling and leakage terms their own SNDR (model bench), and neither limits the conversion.

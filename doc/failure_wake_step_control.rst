@@ -12,9 +12,10 @@ Cause
 
 In the slow runs the bootstrapped switches of integrator 1's CMFB stopped closing for part of the
 wake hold. In the run at 6.62 us all four of them (xs1, xs2, xs3p, xs4) left their gates at -0.08 V
-from 1.39 us to 2.13 us after PD fell, with c1 and c2 high, so the outputs were not held at VCM, the
-b plates drifted to 0.3 V, and when the switches closed again they pulled VBCM, which both
-integrators share, down by about 100 mV. Both common modes then took microseconds to return.
+from 1.39 us to 2.13 us after PD fell, with c1 and c2 high, so the outputs were not held at VCM (both
+common modes stayed near +120 mV) and the b plates drifted to 0.3 V. In the run at 4.62 us they stopped
+from about 1.2 us to 1.65 us, and when they closed again they pulled VBCM, which both integrators
+share, from 0.792 V to 0.695 V. Both common modes then took microseconds to return.
 
 The saved time points show why: ngspice took one 0.7 ns step across the 1 ns rise of c1 and c2, from
 c1 = 0 to c1 = 1.38 V. In that one step the start device xzstart and the hold-off device xzup of
@@ -34,10 +35,10 @@ The wake bench now runs with ``trtol=1``, so the truncation-error control takes 
 short steps. It costs about a third more time: 109 to 112 s for wake at ss_cold against 78 to 86 s
 before (``signoff sim`` on working copies under similar load).
 
-With it the wake bench at ss_cold gave 1.624 us for the old comparator pair, for 4 um by 0.5 um and for
-2 um by 0.3 um, each with two of the extraction orders, and static common-mode errors of 1.66 to
-1.72 mV for integrator 1, where the old step control gave 1.62 to 6.62 us. The same decks run by hand
-with ``trtol=1`` gave 1.624 us for the two slowest cases (4.62 us and 6.62 us before).
+With it ``signoff sim`` of wake at ss_cold gave 1.624 us for the old comparator pair (one extraction
+order), for 4 um by 0.5 um (three orders) and for 2 um by 0.3 um (one order), with static common-mode
+errors of 1.66 to 1.72 mV for integrator 1. The decks of the two slowest cases (4.62 us and 6.62 us),
+run by hand with ``trtol=1`` added, gave 1.624 us each.
 
 The 256-clock benches (mod_dc, mod_dc_neg and the agreement run) keep the default trtol, because
 mod_dc at tt took 698 s of transient analysis with ``trtol=1`` against its 480 s budget (note on

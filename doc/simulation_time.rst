@@ -309,3 +309,8 @@ wake bench runs without it: 3.18 and 2.85 mV at ff_hot and 2.67 and 2.38 mV at t
 wake on the working tree after commit b54bc11). In the same CI run, with the larger comparator pair of the first attempt in the note
 on the comparator offset as well, the count of ones was 184 at ss_hot and 186 at ff_hot, against 185
 at tt and ss_cold. That pair was taken back, and the figures in this paragraph were all run with it.
+
+The wake bench now runs with trtol=1 (note on the wake step control). mod_dc at tt with trtol=1 took
+698 s of transient analysis against about 470 to 530 s with the default, with other runs
+beside it (``signoff sim`` of mod_dc at tt on a working copy of commit f1cf6e9 with trtol=1 in the rig),
+and gave the same 185 ones. The 256-clock benches keep the default trtol for that reason.

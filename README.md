@@ -26,7 +26,7 @@ table of every row at every corner with the curves drawn from the same run.
 Results
 -------
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 0b324e1 with an empty HOME
+All figures below come from one run of `.ci/run` on a clean clone of commit 48ce7b4 with an empty HOME
 (`signoff run` on signoff/azuregauge.toml and signoff/ota.toml), at the four locked corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot (1.98 V, 85 °C). The OTA is
 simulated from its extracted layout (Magic, capacitance only, no sa or sb), and every other block from
@@ -40,27 +40,27 @@ are silent in transient.
 | ones density, −0.45 FS, 256 clocks from reset | 0.27734 (71 bits) | tt | 0.255 to 0.295 | yes | extracted OTA, rest schematic |
 | OTA phase margin, integrator 1 / 2, worse phase | 78.7 / 79.7 deg | ss_cold | ≥ 55 deg | yes | extracted OTA |
 | CM loop phase margin, integrator 1 / 2 | 82.8 / 80.3 deg | ss_cold | ≥ 45 deg | yes | extracted OTA |
-| integrator 1 / 2 step to 0.1 % | 187.1 / 106.4 ns | ss_cold / ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic |
+| integrator 1 / 2 step to 0.1 % | 187.0 / 106.0 ns | ss_cold / ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic |
 | wake, PD release to both CMs within 10 mV | 1.87 µs | ss_hot | ≤ 5 µs | yes | extracted OTA, rest schematic |
 | analog power-down current, clock running | 0.34 µA | ff_hot | ≤ 2 µA | yes | extracted OTA, rest schematic |
-| active supply current | 164.0 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic |
+| active supply current | 164.1 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic |
 | bias start-up after ramp / after PD, current ratio | 1.000 / 1.000 | all | 0.95 to 1.05 | yes | extracted OTA, rest schematic |
-| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 85.5 dB (86.4 at tt) | ff_hot | ≥ 80 dB | yes | model |
+| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 85.7 dB (86.6 at tt) | ss_hot | ≥ 80 dB | yes | model |
 | model against transistors, ones density over 256 clocks | 0 | all | ≤ 0.015 | yes | model and transistors |
 | self-test logic: bench failures, unknowns after reset | 0, 0 | | 0 | yes | logic (Icarus) |
 | self-test logic: violations, setup / hold slack slow, fast | 0; 9.35 / 0.58 ns, 9.73 / 0.12 ns | | 0, ≥ 0 | yes | routed logic, 5 % derate |
 | self-test logic leakage | 1.21 nW | fast Liberty | reported | | routed logic |
-| SNDR, stretch | 85.5 dB | ff_hot | ≥ 88 dB | no (stretch) | model |
-| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −9.99 / +8.88 mV | tt | ≤ 10 mV (stretch) | yes | extracted OTA, rest schematic |
+| SNDR, stretch | 85.7 dB | ss_hot | ≥ 88 dB | no (stretch) | model |
+| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −9.98 / +8.87 mV | tt | ≤ 10 mV (stretch) | yes | extracted OTA, rest schematic |
 | in-band noise, kT/C, OTA and comparator noise alone | 10.6 µV | ss_hot | ≤ 12 µV (own) | yes | model |
-| integrator 1 step to 0.1 %, design target | 187.1 ns | ss_cold | ≤ 150 ns (own) | no | extracted OTA, rest schematic |
-| spread of transferred charge over input and bit | 0.078 % | ff_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
-| comparator offset, mean ± 3σ of 30 samples | −107.6 / +99.2 mV | tt | ±40 mV (own) | no | schematic |
+| integrator 1 step to 0.1 %, design target | 187.0 ns | ss_cold | ≤ 150 ns (own) | no | extracted OTA, rest schematic |
+| spread of transferred charge over input and bit | 0.0227 % (0.0118 at tt) | ss_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
+| comparator offset, mean ± 3σ of 30 samples | −20.1 / +17.7 mV | tt | ±40 mV (own) | yes | schematic |
 | drawn OTA: area, DRC errors, LVS | 9505 µm², 0, match | | zero errors, match | yes | layout |
 
-The model's SNDR with each effect alone shows what limits it. At ff_hot, the worst corner, OTA flicker
-noise alone leaves 90.0 dB, OTA thermal noise 91.8 dB, kT/C noise 93.4 dB, integrator settling 94.3 dB,
-the comparator's offset and noise 126.0 dB and the leakage 125.8 dB, against 127.1 dB for the ideal
+The model's SNDR with each effect alone shows what limits it. At ss_hot, the worst corner, OTA flicker
+noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise 93.4 dB, integrator settling 96.6 dB,
+the leakage 123.5 dB and the comparator's offset and noise 127.2 dB, against 127.1 dB for the ideal
 loop at −6 dBFS (model bench, same run).
 
 Rows marked (own) are the project's design targets. Every row that is not met stands in signoff/pending
@@ -75,13 +75,13 @@ above is therefore about twice what the drawn arrays would give: 30 samples of t
 schematic OTA gave a 3σ of 4.9 mV (mean −0.5 mV) in a separate `signoff sim --schematic` run.
 
 The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim) raised
-PASS at tt with 128 ones counted, in 1103 s of transient analysis on one thread, on commit 0b324e1 while
-that commit's CI run used the other cores.
+PASS at tt with 128 ones counted and DONE after 288 clocks of SHORT, in 881 s of transient analysis on one
+thread, in the clean clone of commit 48ce7b4 after its CI run (no other run beside it).
 
-In the same CI run the 256-clock runs took 526 to 633 s of transient analysis each (mod_dc, mod_dc_neg)
-and 472 to 544 s (agree) on one thread, and the model bench 925 to 1000 s in all, against a budget of
-8 minutes (the note on simulation time). That run of `.ci/run` took 1822 s of wall time and 213.0
-minutes of CPU on 8 cores, and ended with SIGNOFF OPEN for azuregauge (45 of 48 rows met, the three
+In the same CI run the 256-clock runs took 436 to 519 s of transient analysis each (mod_dc, mod_dc_neg)
+and 445 to 506 s (agree) on one thread, and the model bench 835 to 925 s in all, against a budget of
+8 minutes (the note on simulation time). That run of `.ci/run` took 1647 s of wall time and 205.1
+minutes of CPU on 8 cores, and ended with SIGNOFF OPEN for azuregauge (46 of 48 rows met, the two
 others pending) and SIGNOFF PASS for ota.
 
 Ports
