@@ -57,8 +57,10 @@ the old pair. The old pair gave 4.62, 1.62, 4.12 and 1.62 µs and attempt 2 gave
 and 1.87 µs, so the slow wakes did not follow the pair. They came from the wake bench's step control,
 which let a 0.7 ns step cross the CMFB drive edges and left the bootstrapped CMFB switches unstarted
 for part of the hold (note on the wake step control). With ``trtol=1`` in the wake bench, wake at
-ss_cold was 1.624 µs for the old pair, for attempt 1 and for attempt 2, each with two extraction
-orders, and the static common-mode errors were 1.66 to 1.72 mV for integrator 1.
+ss_cold was 1.624 µs for the old pair (one extraction order), for attempt 1 (three orders) and for
+attempt 2 (one order), and the static common-mode errors were 1.66 to 1.72 mV for integrator 1. The
+decks of the two slowest runs above (old pair at 4.62 µs, attempt 2 at 6.62 µs), run by hand with
+``trtol=1`` added, gave 1.624 µs each.
 
 Attempt 1, 4 µm by 0.5 µm, is now in the netlist, because it leaves the most room in the offset row.
 With it the corrected wake bench gives 0.87 to 1.87 µs over the four corners, and the comparator bench
