@@ -12,7 +12,8 @@
 
 .param vdd=1.8
 * gear at the default tolerances: trapezoidal integration, or gear with looser ones, made the strongarm
-* decide wrongly and the bootstrapped switches miss a short turn-on; klu is faster on this matrix
+* decide wrongly and the bootstrapped switches miss a short turn-on; klu is faster on this matrix.
+* the wake bench tightens trtol to 1 on top of this (wake.sp, note on the wake step control)
 .option klu method=gear
 
 .include supplies.inc

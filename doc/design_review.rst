@@ -129,7 +129,9 @@ integrator 1's OTA, no CMFB, no extraction), which added the cases D4 to D7.
        the least headroom, and clock_pd_current at ff_hot, where the clock generator's power-down
        current is highest. charge_transfer_spread, judged at tt and ff_hot for the reason that the off
        switches leak most at ff_hot, is judged at every corner too, because the cause of the spread that
-       is left is not traced, so no corner can be shown beforehand to be the worst.
+       is left is not traced, so no corner can be shown beforehand to be the worst. It was traced later
+       (note on the sampled charge), and the slow corners then gave the highest figures (0.0227 % at
+       ss_hot, clean-clone CI run of commit 48ce7b4), so the row stays at every corner.
      - integ_step and ota_loop rows at every corner; clock_phases at every corner
    * - D4
      - A select switch in a limiter's source drops about 11 mV, which cuts a weakly inverted limiter's
@@ -156,7 +158,9 @@ integrator 1's OTA, no CMFB, no extraction), which added the cases D4 to D7.
        (about 57 ppm of full scale).
      - low
      - None yet. It is below the 80 dB row and is one of the suspects for the charge spread that the
-       charge_transfer bench still measures.
+       charge_transfer bench still measures. The spread was later traced mostly to the top-plate
+       sampling switch and integrator 1's finite-gain leakage (note on the sampled charge); the plates'
+       end error against the references was about 10 uV at full scale there, proportional to the step.
      - charge_transfer_spread (open)
    * - D7
      - The reference mirrors have little headroom at ss_cold: the VREFN diode's gate at 1.41 V leaves
