@@ -40,10 +40,11 @@ build/layout/ota.gds: layout/ota.py layout/lod_check.py
 layout: build/layout/ota.gds
 
 lod: layout
-	$(PYTHON) layout/lod_check.py build/layout/ota.gds
+	$(PYTHON) layout/lod_check.py build/layout/ota.gds --markers build/layout/ota.lod.json
 
-build/layout/ota.spice: build/layout/ota.gds layout/extract.tcl
+build/layout/ota.spice: build/layout/ota.gds layout/extract.tcl layout/set_mult.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl
+	$(PYTHON) layout/set_mult.py $@ || { rm -f $@; exit 1; }
 
 extract: build/layout/ota.spice
 

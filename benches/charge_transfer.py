@@ -5,7 +5,6 @@ import sys
 import waves
 
 GAIN = 0.25
-WARMUP = 2
 # steps whose ideal is below this share of full scale are judged by their absolute error, because their ratio is noise
 NULL_SHARE = 0.05
 # sample the output just before each phase edge, while the switches are still steady
@@ -20,7 +19,7 @@ def pulses(times, values, level):
 
 
 def steps(table):
-    """(ideal, measured) differential output step of every integrate phase after the release and the warm-up."""
+    """(ideal, measured) differential output step of every integrate phase after the release."""
     times, half = table["time"], waves.supply(table) / 2
     releases = waves.crossings(times, table["v(rst)"], half, rising=False)
     if not releases:
@@ -43,15 +42,20 @@ def steps(table):
         ideal = GAIN * (difference("v(vinp)", "v(vinn)", start) - dac)
         measured = difference("v(y1p)", "v(y1n)", end) - difference("v(y1p)", "v(y1n)", start)
         found.append((ideal, measured, bit, 2 * GAIN * reference))
-    if len(found) <= WARMUP:
-        raise waves.WaveError(f"{len(found)} integrate phases after the release, more than {WARMUP} are needed")
-    return found[WARMUP:]
+    if not found:
+        raise waves.WaveError("no integrate phase follows the release")
+    return found
 
 
 def figures(table):
     measured_steps = steps(table)
     if len({bit for _, _, bit, _ in measured_steps}) < 2:
         raise waves.WaveError("the bit takes one value only")
+    for ideal, measured, _, full in measured_steps:
+        if abs(ideal) >= NULL_SHARE * full and not 0.5 < measured / ideal < 1.5:
+            raise waves.WaveError(
+                f"a step of {ideal:.4f} V moved the output by {measured:.4f} V, so a sign or the bit is swapped"
+            )
     ratios = [measured / ideal for ideal, measured, _, full in measured_steps if abs(ideal) >= NULL_SHARE * full]
     nulls = [abs(measured - ideal) / full for ideal, measured, _, full in measured_steps if abs(ideal) < NULL_SHARE * full]
     if len(ratios) < 2:

@@ -17,23 +17,23 @@ charge_transfer: integrator 1 charge per integrate phase over input and bit, at 
 * klu takes a third off the run and moves the figures only in their fifth significant digit
 .option klu method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
 
-* two warm-up periods at zero input, then the input steps through 1, -1, 0.5, -0.5, 0, 0, -0.5, 0.5, -1, 1
-* of full scale with the bit alternating 0, 1, so the output stays between 0 and +0.3 V differential
-vinp inp_source 0 pwl(0 0.9 3501n 0.9 3502n 1.2 4001n 1.2 4002n 0.6 4501n 0.6 4502n 1.05 5001n 1.05 5002n 0.75
-+ 5501n 0.75 5502n 0.9 6501n 0.9 6502n 0.75 7001n 0.75 7002n 1.05 7501n 1.05 7502n 0.6 8001n 0.6 8002n 1.2)
+* from the release the input steps through 0, 0, 1, -1, -0.5, 0.5, -1 of full scale with the bit alternating
+* 0, 1, so the output stays between 0 and +0.3 V differential
+vinp inp_source 0 pwl(0 0.9 3501n 0.9 3502n 1.2 4001n 1.2 4002n 0.6 4501n 0.6 4502n 0.75 5001n 0.75 5002n 1.05
++ 5501n 1.05 5502n 0.6)
 rinp inp_source vinp 1k
-vinn inn_source 0 pwl(0 0.9 3501n 0.9 3502n 0.6 4001n 0.6 4002n 1.2 4501n 1.2 4502n 0.75 5001n 0.75 5002n 1.05
-+ 5501n 1.05 5502n 0.9 6501n 0.9 6502n 1.05 7001n 1.05 7002n 0.75 7501n 0.75 7502n 1.2 8001n 1.2 8002n 0.6)
+vinn inn_source 0 pwl(0 0.9 3501n 0.9 3502n 0.6 4001n 0.6 4002n 1.2 4501n 1.2 4502n 1.05 5001n 1.05 5002n 0.75
++ 5501n 0.75 5502n 1.2)
 rinn inn_source vinn 1k
 
 * comparator inputs set the bit for the next integrate phase, changed in the middle of p2
-vcmpp cmpp_source 0 pwl(0 0.85 3001n 0.85 3002n 0.95 3501n 0.95 3502n 0.85 4001n 0.85 4002n 0.95 4501n 0.95
-+ 4502n 0.85 5001n 0.85 5002n 0.95 5501n 0.95 5502n 0.85 6001n 0.85 6002n 0.95 6501n 0.95 6502n 0.85 7001n 0.85
-+ 7002n 0.95 7501n 0.95 7502n 0.85 8001n 0.85 8002n 0.95)
+* the last phase of the wake hold takes bit 1, because the first step after a hold at bit 0 moved 3 to 6 uV
+* less than the same step after a bit-1 phase
+vcmpp cmpp_source 0 pwl(0 0.85 2001n 0.85 2002n 0.95 2501n 0.95 2502n 0.85 3001n 0.85 3002n 0.95 3501n 0.95
++ 3502n 0.85 4001n 0.85 4002n 0.95 4501n 0.95 4502n 0.85 5001n 0.85 5002n 0.95 5501n 0.95 5502n 0.85)
 rcmpp cmpp_source cmpp 1k
-vcmpn cmpn_source 0 pwl(0 0.95 3001n 0.95 3002n 0.85 3501n 0.85 3502n 0.95 4001n 0.95 4002n 0.85 4501n 0.85
-+ 4502n 0.95 5001n 0.95 5002n 0.85 5501n 0.85 5502n 0.95 6001n 0.95 6002n 0.85 6501n 0.85 6502n 0.95 7001n 0.95
-+ 7002n 0.85 7501n 0.85 7502n 0.95 8001n 0.95 8002n 0.85)
+vcmpn cmpn_source 0 pwl(0 0.95 2001n 0.95 2002n 0.85 2501n 0.85 2502n 0.95 3001n 0.95 3002n 0.85 3501n 0.85
++ 3502n 0.95 4001n 0.95 4002n 0.85 4501n 0.85 4502n 0.95 5001n 0.95 5002n 0.85 5501n 0.85 5502n 0.95)
 rcmpn cmpn_source cmpn 1k
 
 vclk clk_source 0 pulse(0 {vdd} 125n 1n 1n 249n 500n)
@@ -59,7 +59,8 @@ crstn rstn 0 10f
 .control
 set num_threads=1
 save v(rst) v(p1) v(p2) v(bit) v(vinp) v(vinn) v(vrefp) v(vrefn) v(y1p) v(y1n)
-tran 0.1n 8.7u 0 1n
+* stop after the last p2 has fallen and before p1 rises again
+tran 0.1n 6.14u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata charge.txt v(rst) v(p1) v(p2) v(bit) v(vinp) v(vinn) v(vrefp) v(vrefn) v(y1p) v(y1n)

@@ -17,7 +17,7 @@ rp2d p2d_source p2d 50
 
 * differential input about 0.9 V, 1 kohm per side as from integrator 2: from center - width up to
 * center + width over one leg, and back down over the next
-.param center=0 width=0.16 leg=40u
+.param center=0 width=0.06 leg=15u
 vinp inp_source 0 pwl(0 {0.9 + (center - width) / 2} 10n {0.9 + (center - width) / 2}
 + {10n + leg} {0.9 + (center + width) / 2} {10n + 2 * leg} {0.9 + (center - width) / 2})
 rinp inp_source inp 1k
@@ -39,8 +39,9 @@ cbit bit 0 20f
 set num_threads=1
 save vdda bit inp inn
 
-* coarse: +-160 mV up in 80 clocks, 4 mV a clock
-tran 1n 40u 0 5n
+* coarse: +-60 mV up in 30 clocks, 4 mV a clock, ten times the pair's sigma of about 6 mV; the clock
+* edges meet the same input steps as on a wider ramp, so the threshold found is the same
+tran 1n 15u 0 5n
 let half = vecmax(v(vdda)) / 2
 let vid = v(inp) - v(inn)
 meas tran coarse_flip when v(bit)=$&half rise=1 td=1u

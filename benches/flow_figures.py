@@ -6,6 +6,8 @@ from pathlib import Path
 
 RUN = Path("sky130hd/selftest/base")
 CORNERS = ("slow", "fast")
+# leakage at ff_100C_1v95, the fast Liberty nearest above 85 C, so pessimistic for 85 C
+LEAKAGE = "leakage"
 
 DRC_LINE = re.compile(r"(violation type: .+|srcs: .*|bbox = \(.+\) - \(.+\) on Layer \S+)$")
 ANTENNA_LINE = re.compile(r"(Net: |Pin: |Layer: |Partial |Cumulative |Required ratio: )")
@@ -144,14 +146,14 @@ def figures(orfs, timing_dir):
     for corner in CORNERS:
         result[f"setup_slack_{corner}_ns"] = corners[corner]["setup_ns"]
         result[f"hold_slack_{corner}_ns"] = corners[corner]["hold_ns"]
-    result["leakage_nw"] = corners["fast"]["leakage_nw"]
+    result["leakage_nw"] = timing(Path(timing_dir) / f"timing_{LEAKAGE}.rpt")["leakage_nw"]
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sign-off figures of the self-test controller's flow")
     parser.add_argument("orfs", help="the flow's WORK_HOME")
-    parser.add_argument("timing", help="folder of timing_slow.rpt and timing_fast.rpt")
+    parser.add_argument("timing", help="folder of timing_slow.rpt, timing_fast.rpt and timing_leakage.rpt")
     args = parser.parse_args(argv)
     try:
         result = figures(args.orfs, args.timing)

@@ -2,21 +2,21 @@
 .param wake=200n
 .include modulator_rig.inc
 
-* device bypass cuts a third of the run and leaves the count of ones within a bit at every corner, while the
-* sequence parts after some tens of clocks (note on simulation time); the wake bench runs without it, because
-* with it the static common-mode error at ff_hot doubled
-.option bypass=1
+* trtol 3 and no device bypass: at the default trtol of 7 the strongarm decided inputs of up to 89 mV wrongly
+* at ss_cold, and bypass left the output common mode up to 10.7 mV from vcm at ff_hot against 5.2 mV
+* without it (note on the conversion common mode)
+.option trtol=3
 
 * the step ceiling is 20 ns: left at the print step, the run takes several times as long
 .control
 set num_threads=1
-save v(bit) v(rstn) v(xdut.p1) vdda#branch
+save v(bit) v(rstn) v(xdut.p1) v(xdut.p2) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) vdda#branch
 tran 0.1n 132u 0 20n
 meas tran supply avg vdda#branch from=10u to=130u
 let i_active_ua = -supply * 1e6
 print i_active_ua
 set wr_singlescale
 set wr_vecnames
-wrdata bits.txt v(bit) v(rstn) v(xdut.p1)
+wrdata bits.txt v(bit) v(rstn) v(xdut.p1) v(xdut.p2) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm)
 rusage trantime
 .endc

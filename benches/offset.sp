@@ -53,29 +53,35 @@ crstn rstn 0 10f
 .control
 set num_threads=1
 save v(y1p) v(y1n) v(y2p) v(y2n)
-tran 1n 9.4u 0 5n
+tran 1n 5.4u 0 5n
 rusage trantime
 
-* integrator 1 held in p1, 200 ns after each rise of clk; the pattern repeats every four clocks from 3.325 us
+* integrator 1 held in p1, 200 ns after each rise of clk; the bits run + + - - over the four clocks from 3.325 us
 let y1d = v(y1p) - v(y1n)
 meas tran start find y1d at=3.325u
+meas tran rise find y1d at=3.825u
 meas tran peak find y1d at=4.325u
+meas tran fall find y1d at=4.825u
 meas tran back find y1d at=5.325u
-meas tran later find y1d at=7.325u
-meas tran end find y1d at=9.325u
-meas tran y2_high max v(y2p) from=3u to=9.4u
-meas tran y2_low min v(y2p) from=3u to=9.4u
+meas tran y2_high max v(y2p) from=3u to=5.4u
+meas tran y2_low min v(y2p) from=3u to=5.4u
 
-* drift over twelve clocks at zero input; the gain from the dac steps (0.6 V each way) refers it to the input
+* drift over four clocks at zero input; the gain from the dac steps (0.6 V each way) refers it to the input.
+* the drift runs straight from 3.325 us, so longer runs add time and no accuracy
 let integrator_gain = ((peak - start) - (back - peak)) / 2.4
-let drift_uv_per_clock = 1e6 * (end - start) / 12
+let drift_uv_per_clock = 1e6 * (back - start) / 4
 let vos_mv = 1e-3 * drift_uv_per_clock / integrator_gain
 let y2_swing_v = y2_high - y2_low
 
-* a wrong bit moves integrator 1 by 0.3 V, far off the straight drift line through every fourth clock
-let line_error = abs(back - start - (end - start) / 3) + abs(later - start - 2 * (end - start) / 3)
+* a wrong bit moves integrator 1 by 0.3 V. one wrong bit leaves rise or fall 0.15 V off halfway, and
+* two or more that keep both halfway points flatten or invert the gain
+let line_error = abs(rise - (start + peak) / 2) + abs(fall - (peak + back) / 2)
 if line_error > 10m
   echo "integrator 1 left its drift line by $&line_error V: the bit pattern broke"
+  quit 1
+end
+if integrator_gain < 0.125
+  echo "integrator 1 moved $&integrator_gain of the dac step: the bit pattern broke"
   quit 1
 end
 echo "vos_mv = $&vos_mv"

@@ -101,6 +101,11 @@ xshortb short shortb vdda vssa clockgen_inv $ minimum, static
 xp1v p1db short p1v vdda vssa clockgen_nor2 wn=0.42 wp=1.68 $ 60 fF within 2 ns at ss_cold
 xp1s p1db shortb p1s vdda vssa clockgen_nor2 wn=0.42 wp=1.68 $ 30 fF within 2 ns at ss_cold
 
+* short hold in pd
+* vddd may be off in pd, which leaves the logic's flop unable to drive short, so pdset holds it at vssa to
+* keep xshortb out of crowbar. l=4 keeps it weak: a powered dfrtp_1 driving short high loses 44 to 68 mV
+xshortpd short pdset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * cmfb drives
 * in the hold both drives are p1 | p2, so the cmfb loop stays closed through every phase while rst holds the integrator inputs
 * pdcb is slowed so that it rises after the first p1, to avoid a dip on c1 and c2 when pds falls

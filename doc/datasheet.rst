@@ -51,7 +51,7 @@ Ports
 port           direction  description
 =============  =========  ==========================================================================
 VDDA, VSSA     supply     analog supply 1.62 to 1.98 V, ground
-VDDD           supply     self-test logic supply, equal to VDDA
+VDDD           supply     self-test logic supply, equal to VDDA; may be off while PD is high
 VINP, VINN     input      differential input, common mode 0.9 V, ±0.6 V differential full scale
 VREFP, VREFN   input      references, 1.2 V and 0.6 V; 2 to 6 µA bias the DAC limiters while converting
 VCM            input      0.9 V, output common mode of both integrators
@@ -59,13 +59,16 @@ CLK            input      2 MHz, 50 % duty
 PD             input      power-down, high is off, asynchronous
 TEST           input      self-test request, asynchronous, acted on at its rising edge
 BIT            output     bitstream, valid from the rise of p1 plus the comparator delay
-RSTN           output     low in power-down and through the wake hold; resets the self-test controller
+RSTN           output     low in power-down and through the wake hold; resets the self-test controller,
+                          also while VDDD returns
 DONE           output     self-test finished; held until the next request or PD
 PASS           output     self-test count within 128 ± 12; valid while DONE is high
 =============  =========  ==========================================================================
 
 SHORT runs from the controller to the modulator inside the block. It is also the modulator's own input
-port, so a test system can drive it directly.
+port, so a test system can drive it directly. While PD is high, a weak NMOS in the clock generator
+(0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
+that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench).
 
 Operation
 ---------
@@ -88,6 +91,22 @@ synchroniser and counter toggle. After PD falls, two synchroniser flops and thre
 keep the integrators in reset (2.0 to 2.5 µs), while the bias settles. Both integrators are then
 released together and RSTN rises. The first 256 bits after the release are the ones that the ones
 density rows count.
+
+VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
+power-down current. The routed controller leaks 1.98 µW at ff_100C_1v95, the kit's fast Liberty nearest
+above 85 °C and so pessimistic for 85 °C, against 1.2 nW at ff_n40C_1v95 (``signoff sim`` of the flow
+bench with its leakage pass). SHORT is the only input of the analog part that comes from the VDDD
+domain, and the clock generator's pull-down holds it. CLK and PD come from outside the block, and RSTN
+and BIT drive only gates of the logic. VDDD must be back within its range before PD falls. RSTN then
+holds the controller in reset while its flops power up, and rises 2.0 to 2.5 µs after PD falls. DONE
+and PASS are not driven while VDDD is off, so a result must be read before VDDD is switched off.
+
+The vddd_off testbench runs the whole modulator with SHORT, BIT and RSTN wired to the kit's
+sky130_fd_sc_hd__dfrtp_1 and dfstp_1 cells on VDDD, and switches VDDD to 0 V and back while PD is high
+and CLK runs, with 10 nA pushed into SHORT while VDDD is off. At the four locked corners
+(``signoff sim`` of vddd_off) the analog power-down current with VDDD at 0 V stayed within 0.3 % of its
+value with VDDD on (0.309 µA at ff_hot), SHORT stayed below 1 mV, and every flop came up in its reset
+state.
 
 Self-test
 ~~~~~~~~~

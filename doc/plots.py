@@ -67,7 +67,7 @@ def spectrum(spec, table, output, run):
 
 
 def density(spec, table, output, run):
-    folder = corner_folder(spec, "agree", "tt")
+    folder = corner_folder(spec, "model", "tt")
     parameters = json.loads((folder / "parameters.json").read_text())
     outputs, inputs = (np.array(part) for part in parameters["gain"])
     model = modulator.Modulator()

@@ -14,7 +14,6 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SOURCES = {
     "model": "model",
     "noise": "model",
-    "agree": "model and transistors",
     "flow": "routed logic",
     "logic_sim": "logic",
     "bootsw_ron": "schematic",
@@ -27,6 +26,8 @@ SOURCES = {
 OTHERWISE = "extracted OTA, rest schematic"
 # figures that a model command measures on transistors before it runs the model
 TRANSISTOR_FIGURES = ("model.charge_",)
+# figures of the model against the transistors' own run
+COMPARED_FIGURES = ("mod_dc.density_error", "mod_dc.first_difference_clock", "mod_dc.y2_rms_difference_mv")
 
 
 class ResultsError(Exception):
@@ -79,6 +80,8 @@ def cell(value):
 def source(figure):
     if figure.startswith(TRANSISTOR_FIGURES):
         return OTHERWISE
+    if figure in COMPARED_FIGURES:
+        return "model and transistors"
     return SOURCES.get(figure.split(".")[0], OTHERWISE)
 
 

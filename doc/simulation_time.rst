@@ -3,7 +3,7 @@ Simulation time of the long benches
 
 The 256-clock benches (mod_dc and mod_dc_neg) simulate the whole modulator on transistors for 132 us
 from reset, and the charge-transfer bench simulates integrator 1 with the clock generator, the bias and
-the comparator for 8.7 us. Every cell is at schematic level except the OTA, which enters as the
+the comparator for 6.14 us. Every cell is at schematic level except the OTA, which enters as the
 project's own extraction. They are the longest runs of a sign-off, each on one ngspice thread, and the
 budget is 8 minutes of CPU time a run at every corner.
 
@@ -18,20 +18,21 @@ Settings in use
      - tolerances
      - linear solver
      - print step, stop, step ceiling
-   * - mod_dc, mod_dc_neg, agree
-     - gear, device bypass
-     - ngspice defaults
+   * - mod_dc, mod_dc_neg
+     - gear
+     - trtol 3, other tolerances at ngspice's defaults
      - KLU
      - 0.1 ns, 132 us, 20 ns
    * - charge_transfer (in the model bench)
      - gear
      - reltol 1e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-17
      - KLU
-     - 0.1 ns, 8.7 us, 1 ns
+     - 0.1 ns, 6.14 us, 1 ns
 
 Trapezoidal integration, and gear with trtol, vntol, abstol or chgtol loosened, make the StrongARM
 decide wrongly (see the note on the integration method), so the method and the tolerances are not open
-to trade for time. The step ceiling of the 256-clock run is raised to 20 ns, because at the print step
+to trade for time. The default trtol of 7 did too, and device bypass moved the integrators' output
+common mode (note on the conversion common mode), so the 256-clock runs no longer use either. The step ceiling of the 256-clock run is raised to 20 ns, because at the print step
 the run takes several times as long.
 
 Where the time goes
@@ -49,8 +50,8 @@ whole modulator. The integrators raise the iterations per point from 4.4 to 7.4,
 latch to 8.4. A chain of four inverters on the same models takes 3.2. The iteration limit itl4 changes
 no count, even at 2.
 
-The charge-transfer run accepts 126,000 time points, and 102,000 of its steps are shorter than 10 ps.
-About 3,400 points are spent on each clock edge, which the tight tolerances set.
+The 8.7 us charge-transfer run accepted 126,000 time points, and 102,000 of its steps were shorter than
+10 ps. About 3,400 points are spent on each clock edge, which the tight tolerances set.
 
 The bit sequence under a change of settings
 -------------------------------------------
@@ -314,3 +315,182 @@ The wake bench now runs with trtol=1 (note on the wake step control). mod_dc at 
 698 s of transient analysis against about 470 to 530 s with the default, with other runs
 beside it (``signoff sim`` of mod_dc at tt on a working copy of commit f1cf6e9 with trtol=1 in the rig),
 and gave the same 185 ones. The 256-clock benches keep the default trtol for that reason.
+
+Charge-transfer run with fewer steps
+------------------------------------
+
+The charge-transfer deck now measures seven integrate phases from the release on, where it had twelve
+and discarded the first two. The input steps through 0, 0, 1, -1, -0.5, 0.5 and -1 of full scale with
+the bit alternating 0, 1, which keeps the steps of 0.3, 0.15 and 0.075 V of both signs and the null step
+with bit 0, and drops the steps of 0.225 V and the null step with bit 1. The run stops at 6.14 us. The
+kept steps carry the extremes of the spread at tt (-0.15 V and +0.075 V) and at ss_hot (+0.3 V and
+-0.075 V), and each of them follows the same bit as in the 8.7 us run (note on the first charge step).
+Fitted to the 8.7 us run's own steps, the set without 0.225 V moved the fit by 0.8 ppm at tt and 4.6
+ppm at ss_hot over the input range, and a set without any other pair moved it by 9 to 79 ppm.
+
+The runs below are hand runs of the deck with signoff's header, netlist and spice initialisation on one
+thread, except the three marked as the charge-transfer part of ``signoff sim`` of model, whose wall
+clock comes from the files of the run. The fit column gives the largest difference from the 8.7 us run's
+fit between -0.3 and +0.3 V. Run folders are under build/runs/charge.
+
+.. list-table:: charge-transfer run
+   :header-rows: 1
+
+   * - deck
+     - corner
+     - CPU
+     - time points
+     - charge_error_spread_pct, charge_error_max_pct, charge_gain, charge_null_error_pct
+     - fit
+     - run folder
+   * - 8.7 us, ``signoff sim`` of model
+     - tt
+     - 682 s (wall clock)
+     - 126,215
+     - 0.0117529, 0.00608498, 0.999648, 0.00133502
+     - reference
+     - base_tt
+   * - 8.7 us
+     - ss_hot
+     - 679 s
+     - 128,149
+     - 0.0227288, 0.0118539, 0.99938, 0.000955786
+     - reference
+     - hand/base_ss_hot
+   * - 6.14 us, in use
+     - tt
+     - 454 s
+     - 87,031
+     - 0.0115672, 0.00580848, 0.99965, 0.00132976
+     - 1.1 ppm
+     - r4/s7b_fine_tt
+   * - 6.14 us, in use
+     - ss_hot
+     - 462 s
+     - 87,536
+     - 0.0222959, 0.0116065, 0.999389, 0.000871522
+     - 4.8 ppm
+     - r4/s7b_fine_ss_hot
+   * - 6.14 us, in use, ``signoff sim`` of model
+     - tt
+     - 518 s (wall clock)
+     - not counted
+     - 0.0115671, 0.005807, 0.99965, 0.0013297
+     - not compared
+     - new_tt
+   * - 6.14 us, in use, ``signoff sim`` of model
+     - ss_hot
+     - 528 s (wall clock)
+     - not counted
+     - 0.0222958, 0.011607, 0.99939, 0.0008715
+     - not compared
+     - new_ss_hot
+   * - bit 0 in the hold, stop 6.2 us
+     - tt
+     - 482 s
+     - 86,726
+     - 0.0116865, 0.00625296, 0.999646, 0.00133168
+     - 6.6 ppm
+     - r1/s7f_tt
+   * - bit 0 in the hold, stop 6.2 us
+     - ss_hot
+     - 465 s
+     - 87,950
+     - 0.0227294, 0.0117013, 0.999381, 0.000946315
+     - 11.6 ppm
+     - r1/s7f_ss_hot
+   * - print step 1 ns, step ceiling 10 ns, stop 6.13 us
+     - tt
+     - 481 s
+     - 82,219
+     - 0.0115626, 0.00581225, 0.999651, 0.00132724
+     - not compared
+     - r3/s7b_tt
+   * - print step 1 ns, step ceiling 10 ns, stop 6.13 us
+     - ss_hot
+     - 486 s
+     - 83,045
+     - 0.022189, 0.0115577, 0.99939, 0.000868828
+     - not compared
+     - r3/s7b_ss_hot
+
+The coarser print step and step ceiling saved 5 % of the time points and moved the steps by up to
+0.6 ppm at tt and 2.3 ppm at ss_hot, where the spread then lay 0.00054 % below the 8.7 us run's,
+against 0.00043 % with the finer settings. The deck keeps 0.1 ns and 1 ns. The CPU times of the hand
+runs vary by several percent with the load of the shared machine, so the coarse runs took longer
+although they had fewer points.
+
+The model's SNDR was compared on the block results of the 8.7 us tt run, with only the charge table
+changed and the model code of the working tree: 86.62 dB with the 8.7 us run's fit and 86.59 dB with
+the new one. A change of 1e-7 in the fit's constant term alone moves it by up to 0.17 dB. ``signoff
+sim`` of model with the new deck printed 86.58 dB at tt and 85.65 dB at ss_hot (the 8.7 us run at tt
+had printed 86.80 dB with the model code of that time). The settling-alone SNDR (sndr_settling_db) does
+not compare fits, because it jumps between about 93.6 and 100.6 dB for changes of 1e-9 in the fit's
+linear term. With the new fit it gave 93.6 dB in the comparison above and 100.41 dB in ``signoff sim``,
+where integrator 2's step error came out at -1.784 ppm against -1.793 ppm.
+
+The run takes 454 to 462 s of CPU time at tt and ss_hot in hand runs, a third less than the 679 s of the
+8.7 us run at ss_hot, and 518 to 528 s of wall clock under ``signoff sim`` against 682 s. That is not
+the 250 s that CI needs. The wake takes most of what is left. Up to the first integrate phase the deck
+spends 34,386 of its 87,031 time points at tt, because the wake counter needs five clock rises after pd
+falls and the phases already run for the last three of them, and every clock edge costs about 3,500
+points at the deck's tolerances. Each measured clock adds about 7,500 points. At about 5.2 ms a point,
+250 s holds about 48,000 points, which is the wake and two measured clocks, too few for a second-order
+fit over both signs and both bits. A shorter wake would need a change outside this deck's stimulus (for
+example a start from a saved state after the hold), which was not tried.
+
+Without bypass, at trtol 3
+--------------------------
+
+mod_dc now prints, beside the count of ones, the decisions whose bit differs from the sign of integrator
+2's held output by more than 1 mV, and both integrators' output common mode at the phase ends. Those
+figures showed what the count of ones had hidden. With device bypass and the default trtol, ``signoff
+sim`` of mod_dc made 18 wrong decisions at ss_cold and 5 each at ss_hot and ff_hot, with inputs of up to
+82 mV. Without bypass the default trtol still made 21 at ss_cold, with inputs of up to 89 mV, and the
+first of them (decision 2, at -41 mV) came out right in a 6.5 us cut of the same deck with trtol 1, trtol
+2, reltol 1e-4, reltol 1e-5 or chgtol 1e-15, each of which cost 1.4 to 3.2 times the default's time.
+The count of ones stayed 185 in every run but one (186 at ss_cold without bypass), because the loop shapes a wrong decision like any other
+quantisation error.
+
+.. list-table:: 256-clock run of mod_dc, four corners at a time, transient analysis on one thread
+   :header-rows: 1
+
+   * - settings
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - wrong decisions
+     - run folder
+   * - bypass, trtol 7
+     - 553 s
+     - 508 s
+     - 520 s
+     - 468 s
+     - 0, 18, 5, 5
+     - cmd4
+   * - no bypass, trtol 7
+     - 806 s
+     - 753 s
+     - 744 s
+     - 660 s
+     - 1, 21, 4, 2
+     - nobyp
+   * - no bypass, trtol 1
+     - 991 s
+     - 1094 s
+     - 1029 s
+     - 982 s
+     - 0 at every corner
+     - trtol1
+   * - no bypass, trtol 3 (in use)
+     - 913 s
+     - 937 s
+     - 873 s
+     - 888 s
+     - 0 at every corner
+     - trtol3
+
+The runs with trtol 3 and trtol 1 decide the same bits for the first 181, 185, 213 and 101 clocks at
+tt, ss_cold, ss_hot and ff_hot, where the small differences in the states part them. Run folders are
+under build/runs/me.

@@ -17,6 +17,10 @@ export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.5
 
+# leakage only, read by run.sh and not by the flow
+# the kit has no fast Liberty at 85 C, so ff_100C_1v95 overstates the leakage there
+LEAKAGE_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
 # floorplan
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.55

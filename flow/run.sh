@@ -30,8 +30,8 @@ fi
 read -r wall user system <"$work/flow_time.txt"
 echo "flow took $wall s of wall time and $(awk "BEGIN {print $user + $system}") s of CPU"
 
-# sign-off timing, one corner a session
-for corner in slow fast; do
+# sign-off timing, one corner a session, and the leakage at the hot fast Liberty
+for corner in slow fast leakage; do
     name=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
     liberty=$(orfs_make -s "print-$name" | sed -n "s/^$name: //p")
     [ -f "$liberty" ] || { echo "flow: no Liberty for the $corner corner" >&2; exit 1; }

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import hashlib
+import json
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,9 +9,6 @@ from pathlib import Path
 import gdstk
 
 DIFF, POLY = (65, 20), (66, 20)
-# the generator's markers: one box over each matched array's diffusion, named by a label on the same
-# layer, and one box over each dummy gate
-ARRAY_MARKER, DUMMY_MARKER = (210, 0), (210, 1)
 LIMIT_UM = 5.0
 TOLERANCE = 1e-6
 
@@ -55,30 +54,86 @@ def read(path):
     tops = library.top_level()
     if not tops:
         raise LodError(f"{path} holds no cell")
-    polygons, labels = [], []
-    for cell in tops:
-        polygons += cell.get_polygons()
-        labels += cell.get_labels()
-    return polygons, labels
+    return {cell.name: cell for cell in tops}
 
 
 def layer(polygons, wanted):
     return [polygon for polygon in polygons if (polygon.layer, polygon.datatype) == wanted]
 
 
-def measure(path):
+def markers_path(gds):
+    return Path(gds).with_suffix(".lod.json")
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def write_markers(gds, cell, arrays, dummies, generator):
+    """The generator's markers beside its GDS: a named box over each matched array's diffusion and a box
+    over each dummy gate, tied to the GDS by its top cell and its SHA-256."""
+    path = markers_path(gds)
+    head = {"generated_by": generator, "gds": Path(gds).name, "cell": cell, "sha256": digest(gds)}
+    lines = [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in head.items()]
+    lines.append(' "arrays": [')
+    lines.append(",\n".join(f"  {json.dumps({'name': name, 'box': list(box)})}" for name, box in arrays))
+    lines.append(" ],")
+    lines.append(' "dummies": [')
+    lines.append(",\n".join(f"  {json.dumps(list(box))}" for box in dummies))
+    lines.append(" ]")
+    path.write_text("{\n" + "\n".join(lines) + "\n}\n")
+    return path
+
+
+def box_from(value, what):
+    if not (isinstance(value, list) and len(value) == 4 and all(isinstance(x, (int, float)) for x in value)):
+        raise LodError(f"the marker file holds a {what} that is not four numbers: {value!r}")
+    x0, y0, x1, y1 = value
+    if not (x0 < x1 and y0 < y1):
+        raise LodError(f"the marker file holds an empty {what}: {value!r}")
+    return tuple(value)
+
+
+def read_markers(gds, path, cells):
+    """Array boxes by name and dummy boxes from the marker file, which must belong to exactly this GDS."""
+    path = Path(path)
+    if not path.is_file():
+        raise LodError(f"the marker file {path} does not exist")
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise LodError(f"the marker file {path} can't be read: {error}") from None
+    if not isinstance(record, dict):
+        raise LodError(f"the marker file {path} holds no record")
+    missing = [key for key in ("cell", "sha256", "arrays", "dummies") if key not in record]
+    if missing:
+        raise LodError(f"the marker file {path} lacks {', '.join(missing)}")
+    if record["sha256"] != digest(gds):
+        raise LodError(f"the marker file {path} does not match {gds}: it was written for another GDS")
+    if record["cell"] not in cells:
+        raise LodError(f"the marker file {path} names cell {record['cell']}, which is no top cell of {gds}")
+    if not isinstance(record["arrays"], list) or not isinstance(record["dummies"], list):
+        raise LodError(f"the marker file {path} holds arrays or dummies that are not lists")
+    arrays = []
+    for entry in record["arrays"]:
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise LodError(f"the marker file {path} holds an array without a name: {entry!r}")
+        arrays.append((entry["name"], box_from(entry.get("box"), "array box")))
+    dummies = [box_from(value, "dummy box") for value in record["dummies"]]
+    return cells[record["cell"]], arrays, dummies
+
+
+def measure(path, markers=None):
     """Every gate of every marked array, with its distance to the diffusion edge on both sides."""
-    polygons, labels = read(path)
-    markers = [box_of(polygon) for polygon in layer(polygons, ARRAY_MARKER)]
-    if not markers:
+    cells = read(path)
+    cell, arrays, dummies = read_markers(path, markers or markers_path(path), cells)
+    if not arrays:
         raise LodError("no matched array is marked in the layout")
-    dummies = [box_of(polygon) for polygon in layer(polygons, DUMMY_MARKER)]
+    polygons = cell.get_polygons()
     diffusions, poly = layer(polygons, DIFF), layer(polygons, POLY)
-    names = [(label.text, label.origin) for label in labels if (label.layer, label.texttype) == ARRAY_MARKER]
 
     gates = []
-    for number, marker in enumerate(markers):
-        name = next((text for text, origin in names if inside(origin, marker)), f"array{number}")
+    for name, marker in arrays:
         found = [polygon for polygon in diffusions if overlaps(box_of(polygon), marker)]
         if len(found) != 1:
             raise LodError(f"{name}: the marker covers {len(found)} diffusion shapes, not one")
@@ -114,10 +169,11 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="distance of every matched gate to its diffusion edge")
     parser.add_argument("gds")
+    parser.add_argument("--markers", help="the generator's marker file (default: the GDS's name with .lod.json)")
     parser.add_argument("--limit", type=float, default=LIMIT_UM, help="least distance in um (default 5)")
     args = parser.parse_args(argv)
     try:
-        gates = measure(args.gds)
+        gates = measure(args.gds, args.markers)
     except LodError as error:
         print(f"lod: FAIL {error}")
         return 2

@@ -8,7 +8,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lod_check import ARRAY_MARKER, DUMMY_MARKER  # noqa: E402
+from lod_check import write_markers  # noqa: E402
 
 
 @dataclass
@@ -92,6 +92,7 @@ def floor_snap(value):
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.arrays, self.dummies = [], []
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
@@ -197,14 +198,13 @@ def draw_array(layout, name, array, x0, y0):
         gates.append((centre, net))
     layout.box(NPC, x0, contact_bottom - 0.1, x1, contact_top + 0.1)
 
+    # the lod check's markers go to their own file, so that the gds holds the kit's layers only
     if array.matched:
-        layout.box(ARRAY_MARKER, x0, y0, x1, y1)
-        layout.cell.add(gdstk.Label(name, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), layer=ARRAY_MARKER[0],
-                                    texttype=ARRAY_MARKER[1]))
+        layout.arrays.append((name, (snap(x0), snap(y0), snap(x1), snap(y1))))
         for index, owner in enumerate(fingers_of(array)):
             if owner is None:
                 left = x0 + STRIP + index * step
-                layout.box(DUMMY_MARKER, left, y0, left + array.length, y1)
+                layout.dummies.append((snap(left), snap(y0), snap(left + array.length), snap(y1)))
     return strips, gates
 
 
@@ -441,8 +441,10 @@ def main(argv=None):
     path = Path(args.gds)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
+    markers = write_markers(path, layout.cell.name, layout.arrays, layout.dummies, "layout/ota.py")
     (x0, y0), (x1, y1) = layout.cell.bounding_box()
-    print(f"wrote {path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    print(f"wrote {path}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2, and its LOD markers "
+          f"in {markers}")
     return 0
 
 

@@ -6,6 +6,9 @@ from pathlib import Path
 import gdstk
 import matplotlib
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lod_check import LodError, markers_path, read_markers  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.collections import PolyCollection  # noqa: E402
@@ -22,17 +25,22 @@ LAYERS = [
     ((69, 20), "met2", "#d68910", 0.4),
     ((70, 20), "met3", "#616a6b", 0.45),
 ]
-MARKER = (210, 0)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="plot a GDS cell's main layers to a PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
+    parser.add_argument("--markers", help="the LOD markers (default: the GDS's name with .lod.json)")
     parser.add_argument("--dpi", type=int, default=110)
     args = parser.parse_args(argv)
     library = gdstk.read_gds(args.gds)
-    top = library.top_level()[0]
+    cells = {cell.name: cell for cell in library.top_level()}
+    try:
+        top, arrays, _ = read_markers(args.gds, args.markers or markers_path(args.gds), cells)
+    except LodError as error:
+        print(f"plot: FAIL {error}")
+        return 2
     polygons = top.get_polygons()
 
     figure, axes = plt.subplots(figsize=(8, 7.6))
@@ -42,7 +50,7 @@ def main(argv=None):
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
             handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
-    markers = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == MARKER]
+    markers = [[(x0, y0), (x1, y0), (x1, y1), (x0, y1)] for _, (x0, y0, x1, y1) in arrays]
     if markers:
         axes.add_collection(PolyCollection(markers, facecolors="none", edgecolors="black", linestyles="--",
                                            linewidths=0.8))

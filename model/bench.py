@@ -1,7 +1,7 @@
-"""Command benches `model` and `agree`: block decks at this corner through signoff's header and netlist, then the model.
+"""Command benches `model`, `mod_dc` and `noise`: block decks at this corner through signoff's header and netlist, then the model.
 
     python3 model/bench.py model    SNDR at -6 dBFS over 2^17 clocks, and with each effect alone
-    python3 model/bench.py agree    ones density of the model and the transistors over the same 256 clocks
+    python3 model/bench.py mod_dc   the modulator on transistors over 256 clocks from reset, and the model over the same clocks
     python3 model/bench.py noise    in-band noise of the model with its noise sources alone
 """
 
@@ -32,8 +32,9 @@ SIGNAL_DBFS = -6.0
 SIGNAL_FREQUENCY = 260.0
 SEED = 20261225
 COMPARATOR_SEEDS = (11, 12, 13)
-AGREE_INPUT = 0.27
-AGREE_CLOCKS = 256
+DC_INPUT = 0.45 * modulator.FULL_SCALE
+# the comparator bench shows a decision at 1 mV, so a bit against integrator 2's sign beyond that is wrong
+DECISION_MARGIN = 1e-3
 CELLS = ("ota", "cmfb", "bootsw", "bootref", "strongarm", "srlatch", "clockgen", "bias")
 
 
@@ -243,20 +244,64 @@ def run_model(folder):
     record(folder, found)
 
 
-def run_agree(folder):
-    found = block_parameters(folder, with_charge=False)
-    simulate(deck("benches/mod_dc.sp", folder, "mod_dc"), 45)
+def static_parameters(folder):
+    """The ota's static transfer and both integrators' step errors: the model's effects that a noiseless run shows."""
+    found = {}
+    simulate(deck("benches/model_ota.sp", folder, "model_ota"), 20)
+    found["gain"] = parameters.gain_table(folder / "gain.txt")
+    simulate(deck("benches/integ_step.sp", folder, "integ_step"), 20)
+    found["step1"], found["step2"], found["phase"] = parameters.step_errors(folder / "step.txt")
+    return found
+
+
+def agreement(transistor_bits, transistor_states, model_bits, model_states):
+    """First clock at which the bits differ (the run's length if none), and the rms difference of the states before it."""
+    transistor_bits, model_bits = np.asarray(transistor_bits), np.asarray(model_bits)
+    if len({len(transistor_bits), len(transistor_states), len(model_bits), len(model_states)}) != 1:
+        raise BenchError("the model and the transistors ran different numbers of clocks")
+    differing = np.flatnonzero(transistor_bits != model_bits)
+    first = int(differing[0]) if len(differing) else len(model_bits)
+    if first == 0:
+        raise BenchError("the model and the transistors differ at the first decision, so no state before it compares")
+    difference = np.asarray(model_states[:first]) - np.asarray(transistor_states[:first])
+    return first, float(np.sqrt(np.mean(difference**2)))
+
+
+def run_mod_dc(folder):
+    """One transistor run of 256 clocks from reset, its figures, and the model against it clock by clock.
+
+    The transient run has no noise and no mismatch, so the model carries only the static effects (the ota's
+    gain over the swing and the settled steps). The first decision is a tie at reset that the transistors'
+    numerical detail breaks (note on simulation time), so the model takes that bit from them.
+    """
+    log = simulate(deck("benches/mod_dc.sp", folder, "mod_dc"), 45)
+    say("i_active_ua", parameters.printed(log, "i_active_ua"))
     try:
-        transistors = density.ones_density(waves.read(folder / "bits.txt"))
+        table = waves.read(folder / "bits.txt")
+        edges = density.decisions(table)
+        transistors = np.array(density.bits(table, edges))
+        held = np.array(density.held(table, 2, edges))
+        common_modes = [density.common_mode_error(table, integrator, edges) for integrator in (1, 2)]
     except waves.WaveError as error:
         raise BenchError(f"mod_dc: {error}") from None
-    model = build(found, charge=False)
-    inputs = np.full(AGREE_CLOCKS, AGREE_INPUT)
-    bits = model.run(inputs, noises(found, AGREE_CLOCKS, SEED, EFFECTS))
-    modelled = float(bits.mean())
-    say("density_model", modelled)
-    say("density_transistors", transistors)
-    say("density_error", abs(modelled - transistors))
+    say("ones_density", transistors.mean())
+    say("decision_errors", density.decision_errors(transistors, held, DECISION_MARGIN))
+    for integrator, error in zip((1, 2), common_modes):
+        say(f"cm_error_int{integrator}_mv", error * 1e3)
+
+    found = static_parameters(folder)
+    model = with_effects(found, ("leakage", "settling"), charge=False)
+    modelled, decided = model.trace(np.full(len(edges), DC_INPUT), reset_bit=transistors[0])
+    say("density_model", modelled.mean())
+    say("density_error", abs(modelled.mean() - transistors.mean()))
+    first, rms = agreement(transistors, held, modelled, decided)
+    say("first_difference_clock", first)
+    say("y2_rms_difference_mv", rms * 1e3)
+    np.savetxt(
+        folder / "agreement.txt",
+        np.column_stack([np.arange(len(edges)), transistors, modelled, held, decided]),
+        header="clock bit_transistors bit_model y2_transistors_v y2_model_v",
+    )
     record(folder, found)
 
 
@@ -292,13 +337,13 @@ def record(folder, found):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("model", "agree", "noise"))
+    parser.add_argument("bench", choices=("model", "mod_dc", "noise"))
     args = parser.parse_args()
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set: this command runs under signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    {"model": run_model, "agree": run_agree, "noise": run_noise}[args.bench](folder)
+    {"model": run_model, "mod_dc": run_mod_dc, "noise": run_noise}[args.bench](folder)
 
 
 if __name__ == "__main__":

@@ -80,7 +80,14 @@ class Modulator:
     comparator_offset: float = 0.0
 
     def run(self, inputs, noise=None):
-        """Bits (1 and 0) for a sequence of differential inputs, from reset.
+        """Bits (1 and 0) for a sequence of differential inputs, from reset."""
+        return self.trace(inputs, noise)[0]
+
+    def trace(self, inputs, noise=None, reset_bit=None):
+        """Bits, and integrator 2's state at each decision, for a sequence of differential inputs, from reset.
+
+        The first decision is taken on integrator 2's reset level, a tie that the comparator's own offset and
+        noise break; reset_bit (1 or 0) gives it, and without it a tie gives one.
 
         The comparator decides on integrator 2's state at the start of each clock, and both integrators then
         integrate the state of the stage before and the bit's reference.
@@ -96,9 +103,13 @@ class Modulator:
         first, second = self.first, self.second
         y1 = y2 = 0.0
         bits = np.zeros(clocks, dtype=np.int8)
+        decided = np.zeros(clocks)
         for clock in range(clocks):
             now = clock + 1
+            decided[clock] = y2
             decision = 1 if y2 + comparator[now] >= self.comparator_offset else -1
+            if clock == 0 and reset_bit is not None:
+                decision = 1 if reset_bit else -1
             bits[clock] = decision > 0
             reference = decision * self.reference
             step1 = first.sampling / first.integrating * (inputs[clock] + sampled1[now] - reference)
@@ -107,7 +118,7 @@ class Modulator:
                 first.update(y1, step1, ota1[now], ota1[clock]),
                 second.update(y2, step2, ota2[now], ota2[clock]),
             )
-        return bits
+        return bits, decided
 
 
 def ktc_sigma(capacitance, temperature_c):

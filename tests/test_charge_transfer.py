@@ -44,6 +44,11 @@ def test_one_bit_is_refused():
         figures("one_bit")
 
 
+def test_inverted_output_is_refused():
+    with pytest.raises(waves.WaveError, match="swapped"):
+        figures("inverted")
+
+
 def test_garbled_table_is_refused():
     with pytest.raises(waves.WaveError):
         figures("garbled")

@@ -89,6 +89,13 @@ def test_timing_known_answers():
     assert fast["leakage_nw"] == pytest.approx(1.211203, rel=1e-6)
 
 
+# the same routed netlist at ff_100C_1v95 leaks some 1600 times what it leaks at ff_n40C_1v95
+def test_leakage_corner_known_answer():
+    hot = timing(case("timing_leakage.rpt"))
+    assert hot["leakage_nw"] == pytest.approx(1982.493, rel=1e-6)
+    assert hot["setup_ns"] == pytest.approx(9.7804, abs=1e-6)
+
+
 def test_negative_slack_keeps_its_sign():
     late = timing(case("timing_late.rpt"))
     assert late["setup_ns"] == pytest.approx(-3.4406, abs=1e-6)
@@ -123,7 +130,7 @@ def run_tree(tmp_path):
     shutil.copy(case("antenna_violations.log"), reports / "drt_antennas.log")
     (orfs / "logs" / RUN).mkdir(parents=True)
     shutil.copy(case("route_violations.log"), orfs / "logs" / RUN / "5_2_route.log")
-    for corner in ("slow", "fast"):
+    for corner in ("slow", "fast", "leakage"):
         shutil.copy(case(f"timing_{corner}.rpt"), tmp_path / f"timing_{corner}.rpt")
     return orfs
 
@@ -137,16 +144,24 @@ def test_command_prints_every_figure(tmp_path, capsys):
         "hold_slack_slow_ns = 0.5819",
         "setup_slack_fast_ns = 9.727",
         "hold_slack_fast_ns = 0.1217",
-        "leakage_nw = 1.2112",
+        "leakage_nw = 1982.49",
     ]
 
 
-def test_command_exits_nonzero_without_a_corner(tmp_path):
+def test_leakage_comes_from_the_hot_liberty(tmp_path, capsys):
     orfs = run_tree(tmp_path)
-    (tmp_path / "timing_fast.rpt").unlink()
+    shutil.copy(case("timing_slow.rpt"), tmp_path / "timing_leakage.rpt")
+    assert flow_figures.main([str(orfs), str(tmp_path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "leakage_nw = 1037.44"
+
+
+@pytest.mark.parametrize("report", ["timing_fast.rpt", "timing_leakage.rpt"])
+def test_command_exits_nonzero_without_a_report(tmp_path, report):
+    orfs = run_tree(tmp_path)
+    (tmp_path / report).unlink()
     script = ROOT / "benches" / "flow_figures.py"
     result = subprocess.run([sys.executable, str(script), str(orfs), str(tmp_path)],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "timing_fast.rpt" in result.stderr
+    assert report in result.stderr

@@ -1,3 +1,5 @@
+import hashlib
+import json
 import re
 import subprocess
 import sys
@@ -10,31 +12,37 @@ CHECK = ROOT / "layout" / "lod_check.py"
 
 # layers as layout/ota.py writes them
 DIFF, POLY = (65, 20), (66, 20)
-ARRAY_MARKER, DUMMY_MARKER = (210, 0), (210, 1)
+
+
+def sidecar(path):
+    return Path(path).with_suffix(".lod.json")
 
 
 def write_array(path, gates, length=1.0, width=2.0, dummies=(), marked=True, vertical=False):
-    """One diffusion from x = 0 to the last gate plus 0.29 um, with gates whose left edges are given."""
+    """One diffusion from x = 0 to the last gate plus 0.29 um, with gates whose left edges are given, and
+    the marker file beside it."""
     end = max(gates) + length + 0.29
     cell = gdstk.Cell("top")
 
-    def box(layer, x0, y0, x1, y1):
-        if vertical:
-            x0, y0, x1, y1 = y0, x0, y1, x1
+    def corners(x0, y0, x1, y1):
+        return (y0, x0, y1, x1) if vertical else (x0, y0, x1, y1)
+
+    def box(layer, *edges):
+        x0, y0, x1, y1 = corners(*edges)
         cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     box(DIFF, 0, 0, end, width)
     for left in gates:
         box(POLY, left, -0.3, left + length, width + 0.13)
-    for index in dummies:
-        box(DUMMY_MARKER, gates[index], 0, gates[index] + length, width)
-    if marked:
-        box(ARRAY_MARKER, 0, 0, end, width)
-        cell.add(gdstk.Label("pair", (end / 2, width / 2) if not vertical else (width / 2, end / 2),
-                             layer=ARRAY_MARKER[0], texttype=ARRAY_MARKER[1]))
     library = gdstk.Library("cases", unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(str(path))
+
+    record = {"generated_by": "tests/test_lod_check.py", "gds": Path(path).name, "cell": "top",
+              "sha256": hashlib.sha256(Path(path).read_bytes()).hexdigest(),
+              "arrays": [{"name": "pair", "box": list(corners(0, 0, end, width))}] if marked else [],
+              "dummies": [list(corners(gates[index], 0, gates[index] + length, width)) for index in dummies]}
+    sidecar(path).write_text(json.dumps(record))
     return end
 
 
@@ -157,3 +165,48 @@ def test_truncated_file_fails(tmp_path):
     code, output = run(path)
     assert code != 0
     assert "FAIL" in output
+
+
+def test_missing_marker_file_fails(tmp_path):
+    gates, dummies = legal_gates()
+    path = tmp_path / "legal.gds"
+    write_array(path, gates, dummies=dummies)
+    sidecar(path).unlink()
+    code, output = run(path)
+    assert code != 0
+    assert "marker file" in output and "does not exist" in output
+
+
+def test_marker_file_of_another_layout_fails(tmp_path):
+    # the markers of the legal array beside a layout whose first matched gate is 4.8 um in
+    gates, dummies = legal_gates()
+    legal = tmp_path / "legal.gds"
+    write_array(legal, gates, dummies=dummies)
+    path = tmp_path / "left.gds"
+    write_array(path, [0.29, 4.8, 6.09, 7.38, 12.67], dummies=[0, 4])
+    sidecar(path).write_bytes(sidecar(legal).read_bytes())
+    code, output = run(path)
+    assert code != 0
+    assert "does not match" in output
+
+
+def test_marker_file_naming_another_cell_fails(tmp_path):
+    gates, dummies = legal_gates()
+    path = tmp_path / "legal.gds"
+    write_array(path, gates, dummies=dummies)
+    record = json.loads(sidecar(path).read_text())
+    record["cell"] = "ota"
+    sidecar(path).write_text(json.dumps(record))
+    code, output = run(path)
+    assert code != 0
+    assert "no top cell" in output
+
+
+def test_garbled_marker_file_fails(tmp_path):
+    gates, dummies = legal_gates()
+    path = tmp_path / "legal.gds"
+    write_array(path, gates, dummies=dummies)
+    sidecar(path).write_text('{"cell": "top", "sha256": ')
+    code, output = run(path)
+    assert code != 0
+    assert "can't be read" in output

@@ -93,3 +93,63 @@ def test_settling_needs_both_long_phases():
     table["v(p2)"] = [value if time < 4.2e-6 else 0.0 for time, value in zip(table["time"], table["v(p2)"])]
     with pytest.raises(waves.WaveError):
         settling.measure(table)
+
+
+@pytest.fixture(scope="module")
+def conversion(tmp_path_factory):
+    sys.path.insert(0, str(CASES))
+    import generate
+
+    path = generate.conversion(tmp_path_factory.mktemp("conversion"))
+    return waves.read(path), generate.held_state
+
+
+def test_conversion_states_at_decisions(conversion):
+    table, held_state = conversion
+    edges = density.decisions(table)
+    assert density.held(table, 2, edges) == pytest.approx([held_state(k) for k in range(256)], abs=1e-9)
+    assert density.bits(table, edges)[:8] == list(loop.bitstream(0.45, 8))
+
+
+def test_conversion_swapped_outputs_change_sign(conversion):
+    table, held_state = conversion
+    swapped = dict(table, **{"v(xdut.y2p)": table["v(xdut.y2n)"], "v(xdut.y2n)": table["v(xdut.y2p)"]})
+    edges = density.decisions(swapped)
+    assert density.held(swapped, 2, edges)[5] == pytest.approx(-held_state(5), abs=1e-9)
+
+
+def test_conversion_common_mode_read_settled(conversion):
+    table, _ = conversion
+    edges = density.decisions(table)
+    assert density.common_mode_error(table, 1, edges) == pytest.approx(0.004, abs=1e-9)
+    assert density.common_mode_error(table, 2, edges) == pytest.approx(0.006, abs=1e-9)
+    assert density.common_mode_error(table, 2, edges, last=65) == pytest.approx(0.020, abs=1e-9)
+
+
+def test_conversion_needs_every_output(conversion):
+    table, _ = conversion
+    edges = density.decisions(table)
+    partial = {name: values for name, values in table.items() if name != "v(xdut.y1n)"}
+    with pytest.raises(waves.WaveError):
+        density.common_mode_error(partial, 1, edges)
+    with pytest.raises(waves.WaveError):
+        density.common_mode_error({name: values for name, values in table.items() if name != "v(vcm)"}, 2, edges)
+    with pytest.raises(waves.WaveError):
+        density.common_mode_error({name: values for name, values in table.items() if name != "v(xdut.p2)"}, 2, edges)
+
+
+def test_conversion_too_short_for_the_settled_reads(conversion):
+    table, _ = conversion
+    edges = density.decisions(table)
+    cut = next(index for index, time in enumerate(table["time"]) if time > edges[-1] + 100e-9)
+    short = {name: values[:cut] for name, values in table.items()}
+    with pytest.raises(waves.WaveError):
+        density.common_mode_error(short, 1, edges)
+
+
+def test_decision_errors_count_only_beyond_the_margin():
+    states = [0.0, -0.041, 0.0005, 0.020, -0.0015]
+    assert density.decision_errors([1, 1, 0, 1, 1], states, 0.001) == 2
+    assert density.decision_errors([0, 0, 1, 1, 0], states, 0.001) == 0
+    with pytest.raises(waves.WaveError):
+        density.decision_errors([1, 0], states, 0.001)

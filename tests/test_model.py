@@ -194,3 +194,38 @@ def test_deck_refuses_a_header_without_a_seed(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     with pytest.raises(bench.BenchError):
         bench.deck("benches/comparator_offset.sp", tmp_path, "offset", mismatch_seed=7)
+
+
+# the model against the transistors, clock by clock
+
+def test_trace_gives_the_state_each_bit_decides_on():
+    bits, decided = modulator.Modulator().trace(np.full(64, 0.1234))
+    assert decided[0] == 0.0
+    assert list(bits) == [int(state >= 0) for state in decided]
+
+
+def test_agreement_counts_to_the_first_differing_bit():
+    import bench
+
+    transistors = [1, 0, 1, 1, 0, 1]
+    model = [1, 0, 1, 0, 0, 1]
+    first, rms = bench.agreement(transistors, [0.0, 0.1, -0.1, 0.2, 0.3, 0.4], model, [0.0, 0.13, -0.14, 0.5, 0.0, 0.0])
+    assert first == 3
+    assert rms == pytest.approx(math.sqrt((0.03**2 + 0.04**2) / 3), rel=1e-9)
+    assert bench.agreement(model, [0.0] * 6, model, [0.001] * 6) == (6, pytest.approx(0.001))
+
+
+def test_agreement_refuses_a_difference_at_the_first_decision_and_unequal_runs():
+    import bench
+
+    with pytest.raises(bench.BenchError):
+        bench.agreement([0, 1], [0.0, 0.0], [1, 1], [0.0, 0.0])
+    with pytest.raises(bench.BenchError):
+        bench.agreement([1, 1, 0], [0.0] * 3, [1, 1], [0.0] * 2)
+
+
+def test_reset_bit_decides_the_tie_at_reset():
+    model = modulator.Modulator()
+    bits, _ = model.trace(np.full(16, 0.1234), reset_bit=0)
+    assert bits[0] == 0
+    assert list(bits) != list(model.trace(np.full(16, 0.1234))[0])

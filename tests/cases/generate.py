@@ -26,10 +26,10 @@ def pulse(time, start, width, period, rise=1e-9):
     return 0.0
 
 
-def write(name, columns, rows):
+def write(name, columns, rows, folder=HERE):
     lines = [HEADER, " ".join(columns) + "\n"]
     lines += [" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows]
-    (HERE / name).write_text("".join(lines))
+    (Path(folder) / name).write_text("".join(lines))
 
 
 def bits(name, decisions, release=1.0e-6, first_rise=1.005e-6):
@@ -75,6 +75,43 @@ def step(name):
         p2 = VDD if 3.0e-6 <= time < 4.0e-6 or 4.5e-6 <= time < 5.5e-6 or 2.6e-6 <= time < 2.8e-6 else 0.0
         rows.append((time, p2, 0.9 + first / 2, 0.9 - first / 2, 0.9 + second / 2, 0.9 - second / 2))
     write(name, ["time", "v(p2)", "v(y1p)", "v(y1n)", "v(y2p)", "v(y2n)"], rows)
+
+
+def held_state(k):
+    """Integrator 2's differential output held for decision k: a ramp of 10 mV steps, so any clock slip shows."""
+    return 0.01 * (k % 9 - 4)
+
+
+def conversion(folder, name="conversion_256.txt", decisions=256, release=1.0e-6, first_rise=1.005e-6):
+    """bits_256's pattern with both integrators' outputs and p2, written where the tests ask, because at 0.6 MB it is not kept.
+
+    p2 is high from 251 to 490 ns after each rise of p1. Integrator 2's differential output steps to
+    held_state(k) 300 ns after the (k-1)-th rise of p1, in p2, so it holds that value at decision k.
+    Integrator 1's common mode is 4 mV above vcm wherever the phases have settled, with a 50 mV spike 400 ns
+    after each rise of p1. Integrator 2's common mode is 20 mV below vcm up to decision 191 and 6 mV below it
+    from there on, with a 30 mV dip 5 ns before each rise of p1. Reads at the ends of the phases miss both.
+    """
+    pattern = loop.bitstream(0.45, decisions)
+    period, first, released = 500_000, round(first_rise * 1e12), round(release * 1e12)
+    offsets = (0, 1_000, 10_000, 11_000, 200_000, 201_000, 240_000, 241_000, 250_000, 251_000, 300_000, 301_000,
+               399_000, 400_000, 401_000, 490_000, 491_000, 494_000, 495_000, 496_000)
+    picoseconds = sorted({first + k * period + offset for k in range(decisions + 2) for offset in offsets}
+                         | {0, released - 1_000, released})
+    rows = []
+    for time in picoseconds:
+        k, offset = divmod(time - first, period) if time >= first else (-1, 0)
+        inside = 0 <= k < decisions and 11_000 <= offset <= 200_000
+        state = held_state(k + 1 if offset > 300_000 else max(k, 0))
+        common1 = 0.904 + (0.05 if offset == 400_000 else 0.0)
+        common2 = 0.9 - (0.006 if k >= decisions - 64 else 0.02) - (0.03 if offset == 495_000 else 0.0)
+        running = k < decisions
+        rows.append((time * 1e-12, VDD if inside and pattern[k] else 0.0, VDD if time >= released else 0.0,
+                     pulse(time * 1e-12, first_rise, 240e-9, 500e-9) if running else 0.0,
+                     pulse(time * 1e-12, first_rise + 250e-9, 240e-9, 500e-9) if running else 0.0,
+                     common1 + 0.05, common1 - 0.05, common2 + state / 2, common2 - state / 2, 0.9))
+    write(name, ["time", "v(bit)", "v(rstn)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)",
+                 "v(xdut.y2n)", "v(vcm)"], rows, folder)
+    return Path(folder) / name
 
 
 if __name__ == "__main__":

@@ -16,8 +16,7 @@ SLEW = 100.0
 REFP, REFN, MIDDLE = 1.2, 0.6, 0.9
 GAIN = 0.25
 
-# (input as a share of full scale, bit, relative error of the step); two warm-up periods come first
-WARMUP = [(0.0, 0, 0.0), (0.0, 1, 0.0)]
+# (input as a share of full scale, bit, relative error of the step), from the first integrate phase after the release
 GOOD = [(1.0, 0, 2e-4), (-1.0, 1, -1e-4), (0.5, 0, 0.5e-4), (-0.5, 1, 0.0), (-1.0, 0, 0.0), (1.0, 1, 0.0)]
 # the same errors met in the other order, with the null step off by 0.3 mV
 SWAPPED = [(1.0, 1, 0.0), (-0.5, 1, 0.0), (0.5, 0, 0.5e-4), (-1.0, 1, -1e-4), (1.0, 0, 2e-4), (-1.0, 0, 0.0)]
@@ -37,9 +36,8 @@ def ramp(points, time):
     return value
 
 
-def table(sequence, end_period=None, null_offset=0.0):
-    periods = WARMUP + sequence
-    count = int((RELEASE - FIRST_P1) // PERIOD) + 1 + len(periods)
+def table(sequence, null_offset=0.0, sign=1.0):
+    count = int((RELEASE - FIRST_P1) // PERIOD) + 1 + len(sequence)
     rst = [(0.0, SUPPLY), (RELEASE, 0.0)]
     p1, p2, bit, vin, output = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
     level = 0.0
@@ -48,8 +46,8 @@ def table(sequence, end_period=None, null_offset=0.0):
         p1 += [(start, SUPPLY), (start + P1_WIDTH, 0.0)]
         p2 += [(start + P1_WIDTH + GAP, SUPPLY), (start + PERIOD - GAP, 0.0)]
         number = index - int((RELEASE - FIRST_P1) // PERIOD) - 1
-        if 0 <= number < len(periods):
-            share, high, error = periods[number]
+        if 0 <= number < len(sequence):
+            share, high, error = sequence[number]
             vin += [(start - 125.0, share * (REFP - REFN))]
             bit += [(start + P1_WIDTH + GAP, SUPPLY if high else 0.0)]
             dac = (REFP - REFN) if high else -(REFP - REFN)
@@ -63,7 +61,8 @@ def table(sequence, end_period=None, null_offset=0.0):
     for time in times:
         difference, out = ramp(vin, time), ramp(output, time)
         rows.append([time * 1e-9, ramp(rst, time), ramp(p1, time), ramp(p2, time), ramp(bit, time),
-                     MIDDLE + difference / 2, MIDDLE - difference / 2, REFP, REFN, MIDDLE + out / 2, MIDDLE - out / 2])
+                     MIDDLE + difference / 2, MIDDLE - difference / 2, REFP, REFN,
+                     MIDDLE + sign * out / 2, MIDDLE - sign * out / 2])
     return rows
 
 
@@ -80,6 +79,7 @@ def main():
     write(here / "charge_good.txt", table(GOOD))
     write(here / "charge_swapped.txt", table(SWAPPED, null_offset=NULL_OFFSET))
     write(here / "charge_one_bit.txt", table(ONE_BIT))
+    write(here / "charge_inverted.txt", table(GOOD, sign=-1.0))
     good = (here / "charge_good.txt").read_text().splitlines()
     (here / "charge_garbled.txt").write_text("\n".join(good[:40] + [good[40].replace("e", "x", 3)] + good[41:80]) + "\n")
     for path in sorted(here.glob("charge_*.txt")):

@@ -90,7 +90,7 @@ Ports
 | port | direction | description |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply 1.62 to 1.98 V, ground |
-| VDDD | supply | self-test logic supply, equal to VDDA |
+| VDDD | supply | self-test logic supply, equal to VDDA while the logic runs; may be switched off while PD is high |
 | VINP, VINN | input | differential input, common mode 0.9 V, ±0.6 V differential full scale; beyond full scale, or with the common mode away from 0.9 V, a plate moves away from its reference, where no limiter acts |
 | VREFP, VREFN | input | references, 1.2 V and 0.6 V; while the modulator runs, about a quarter of the OTA's top-source current (2 to 6 µA) flows out of VREFP and into VREFN to bias the DAC's current limiters |
 | VCM | input | 0.9 V, output common mode of both integrators |
@@ -98,13 +98,15 @@ Ports
 | PD | input | power-down, high is off, asynchronous |
 | TEST | input | self-test request, asynchronous, acted on at its rising edge |
 | BIT | output | bitstream, valid from the rise of p1 plus the comparator delay |
-| RSTN | output | low in power-down and through the wake hold; resets the self-test controller |
+| RSTN | output | low in power-down and through the wake hold; resets the self-test controller, also while VDDD returns |
 | DONE | output | self-test finished, held until the next request or PD |
 | PASS | output | self-test count of ones within 128 ± 12, valid while DONE is high |
 
 SHORT runs from the self-test controller to the modulator's input switches, and joins the first
 sampling capacitors' input plates to VCM in place of the input. The modulator's netlist keeps it as a
-port, so a test system can also drive it directly.
+port, so a test system can also drive it directly. While PD is high, a weak NMOS in the clock generator
+(0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
+that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench).
 
 Operation
 ---------
@@ -120,6 +122,29 @@ switches hold the outputs at VCM and the CMFB control nodes at VBCM. After PD fa
 flops and three more rising CLK edges keep the integrators in reset (2.0 to 2.5 µs). During that hold
 the CMFB switches open only in the non-overlap gaps, so that every bootstrap capacitor is recharged
 after a long sleep. Both integrators are released together at a rising CLK edge.
+
+VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
+power-down current. The routed controller leaks 1.98 µW at ff_100C_1v95, the kit's fast Liberty nearest
+above 85 °C and so pessimistic for 85 °C, against 1.2 nW at ff_n40C_1v95 (`signoff sim` of the flow
+bench with its leakage pass). SHORT is the only input of the analog part that comes
+from the VDDD domain, and the clock generator's pull-down holds it. CLK and PD come from outside the
+block, and RSTN and BIT drive only gates of the logic. VDDD must be back within its range before PD
+falls. RSTN then holds the controller in reset while its flops power up, and rises 2.0 to 2.5 µs after
+PD falls. DONE and PASS are not driven while VDDD is off, so a result must be read before VDDD is
+switched off.
+
+The vddd_off testbench runs the whole modulator, with the OTA extracted, and wires SHORT, BIT and RSTN
+to the kit's sky130_fd_sc_hd__dfrtp_1 and dfstp_1 cells on VDDD. With PD high and CLK running, VDDD is
+switched to 0 V and back, 10 nA is pushed into SHORT while VDDD is off, and PD then falls. A second
+clock generator in power-down has its SHORT driven high by a powered flop. `signoff sim` of vddd_off at
+each locked corner gave:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| analog power-down current, VDDD on / at 0 V | 0.1346 / 0.1345 µA | 0.1095 / 0.1098 µA | 0.1169 / 0.1168 µA | 0.3091 / 0.3092 µA |
+| highest SHORT while VDDD is off and returns | 0.68 mV | 0.51 mV | 0.94 mV | 0.79 mV |
+| flops out of their reset state after VDDD returns, SHORT not high after RSTN rises | 0 | 0 | 0 | 0 |
+| drop of SHORT driven high against the pull-down | 60 mV | 68 mV | 44 mV | 58 mV |
 
 Every switch with a terminal between about 0.6 and 1.2 V is a bootstrapped NMOS (bootsw), because at
 1.62 V and −40 °C neither device of a transmission gate conducts there. Switches whose nodes are held
