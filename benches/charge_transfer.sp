@@ -13,9 +13,10 @@ charge_transfer: integrator 1 charge per integrate phase over input and bit, at 
 .include supplies.inc
 
 * gear, as in integ_step
-* tolerances tight because the figure is a 1e-4 charge error, and at reltol 1e-6 and vntol 1e-9 the step ratios at ff_hot moved by only 2e-6
+* tolerances tight because the figure is a 1e-4 charge error; at reltol 1e-6 and vntol 1e-9 the step ratios at ff_hot moved
+* by only 2e-6, and reltol 1e-4 against 1e-5 moved the spread by 1e-5 % and the fit by 0.04 ppm at tt and ss_hot in half the time
 * klu takes a third off the run and moves the figures only in their fifth significant digit
-.option klu method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+.option klu method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17
 
 * from the release the input steps through 0, 0, 1, -1, -0.5, 0.5, -1 of full scale with the bit alternating
 * 0, 1, so the output stays between 0 and +0.3 V differential

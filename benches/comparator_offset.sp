@@ -51,17 +51,18 @@ let vos_coarse_mv = 1e3 * coarse_vid - 2
 set vos_coarse_mv = "$&vos_coarse_mv"
 let fine_center = coarse_vid - 2m
 
-* fine: +-8 mV about the coarse threshold, 0.5 mV a clock, up and back down
+* fine: +-4 mV about the coarse threshold, 0.5 mV a clock, up and back down; the coarse step of 4 mV
+* puts the threshold within 2 mV of the centre, and the edges meet the same inputs as on a wider ramp
 alterparam center = $&fine_center
-alterparam width = 8m
-alterparam leg = 16u
+alterparam width = 4m
+alterparam leg = 8u
 reset
-tran 1n 32u 0 5n
+tran 1n 16u 0 5n
 rusage trantime
 let half = vecmax(v(vdda)) / 2
 let vid = v(inp) - v(inn)
 meas tran up_flip when v(bit)=$&half rise=1 td=1u
-meas tran down_flip when v(bit)=$&half fall=1 td=16u
+meas tran down_flip when v(bit)=$&half fall=1 td=8u
 let up_edge = 20.5n + 500n * floor((up_flip - 20.5n) / 500n)
 let down_edge = 20.5n + 500n * floor((down_flip - 20.5n) / 500n)
 meas tran up_vid find vid at=$&up_edge

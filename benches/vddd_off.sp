@@ -32,9 +32,9 @@ rinn inn_source vinn 1k
 vclk clk_source 0 pulse(0 {vdd} 125n 1n 1n 249n 500n)
 rclk clk_source clk 50
 
-* vddd off from 6.1 to 13 us, pd falls at 15 us
-vddd vddd 0 pwl(0 {vddd} 6u {vddd} 6.1u 0 13u 0 13.1u {vddd})
-vpd pd_source 0 pwl(0 {vdd} 15u {vdd} 15.001u 0)
+* vddd off from 3.6 to 7.5 us, pd falls at 9.5 us
+vddd vddd 0 pwl(0 {vddd} 3.5u {vddd} 3.6u 0 7.5u 0 7.6u {vddd})
+vpd pd_source 0 pwl(0 {vdd} 9.5u {vdd} 9.501u 0)
 rpd pd_source pd 50
 vtest test 0 0
 
@@ -49,7 +49,7 @@ cshort short 0 20f
 
 * 10 nA into short while vddd is off, for the leakage of whatever else reaches the port (a test system's
 * pad, a neighbouring wire): with vddd at 0 V the dead flop alone holds short only by its own leakage
-ishort 0 short pwl(0 0 7u 0 7.01u 10n 12.5u 10n 12.51u 0)
+ishort 0 short pwl(0 0 4u 0 4.01u 10n 7u 10n 7.01u 0)
 
 * a second clockgen in pd with its short driven high by a flop out of reset, on its own supply: the
 * pull-down against a powered driver
@@ -61,40 +61,40 @@ xfightflop clk vddd vddd 0 0 vddd vddd shortfight sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 save v(vddd) v(pd) v(short) v(rstn) v(test_sync) v(bit_sync) v(shortfight) vdda#branch vddd#branch
 + vddafight#branch
-tran 0.1n 19.5u 0 20n
+tran 0.1n 14u 0 20n
 
 * power-down current over whole clock periods, vddd on and off
-meas tran supply_on avg vdda#branch from=2u to=6u
-meas tran supply_off avg vdda#branch from=8u to=12u
+meas tran supply_on avg vdda#branch from=1.5u to=3.5u
+meas tran supply_off avg vdda#branch from=5u to=7u
 let i_pd_vddd_on_ua = -supply_on * 1e6
 let i_pd_vddd_off_ua = -supply_off * 1e6
 let i_pd_change_pct = 100 * abs(supply_off - supply_on) / abs(supply_on)
 print i_pd_vddd_on_ua i_pd_vddd_off_ua i_pd_change_pct
 
 * short with vddd falling, off and returning under reset
-meas tran short_max max v(short) from=6u to=15u
+meas tran short_max max v(short) from=3.5u to=9.5u
 let short_max_mv = short_max * 1e3
 print short_max_mv
 
 * current into the dead vddd rail
-meas tran logic_off avg vddd#branch from=8u to=12u
+meas tran logic_off avg vddd#branch from=5u to=7u
 let i_vddd_off_na = abs(logic_off) * 1e9
 print i_vddd_off_na
 
 * states after vddd returns with rstn low, and short after rstn rises
-meas tran rstn_back max v(rstn) from=13u to=15u
-meas tran short_back find v(short) at=14.9u
-meas tran set_back find v(test_sync) at=14.9u
-meas tran bit_back find v(bit_sync) at=14.9u
-meas tran short_run find v(short) at=19.4u
-meas tran vddd_back find v(vddd) at=14.9u
+meas tran rstn_back max v(rstn) from=7.6u to=9.5u
+meas tran short_back find v(short) at=9.4u
+meas tran set_back find v(test_sync) at=9.4u
+meas tran bit_back find v(bit_sync) at=9.4u
+meas tran short_run find v(short) at=13.9u
+meas tran vddd_back find v(vddd) at=9.4u
 let half = vddd_back / 2
 let sequence_errors = (rstn_back gt half) + (short_back gt half) + (set_back lt half) + (bit_back gt half) + (short_run lt half)
 print sequence_errors
 
 * fight between the pull-down and a powered flop
-meas tran fight_level find v(shortfight) at=5.9u
-meas tran vddd_on find v(vddd) at=5.9u
+meas tran fight_level find v(shortfight) at=3.4u
+meas tran vddd_on find v(vddd) at=3.4u
 let short_fight_drop_mv = (vddd_on - fight_level) * 1e3
 print short_fight_drop_mv
 

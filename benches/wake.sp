@@ -4,7 +4,7 @@ wake: whole modulator, 20 us in power-down, then release with the clock running
 
 * trtol=1 (default 7): at 7 the step crossed a cmfb drive edge in one 0.7 ns step at ss_cold and left the
 * bootstrapped cmfb switches unstarted for part of the wake hold (note on the wake step control); the
-* 256-clock benches keep 7 for their cpu time, with the same count of ones at tt
+* 256-clock benches run at 3, which decides as 1 does there (note on simulation time)
 .option trtol=1
 
 * start from a long sleep: boost capacitors of the cmfb switches empty, outputs and cmfb capacitors off target

@@ -201,6 +201,18 @@ comparator               the worst offset of three fixed-seed mismatch runs of t
 =======================  ===========================================================================
 
 The model bench prints the SNDR with all effects and with each effect alone, so that the table shows
-what limits the conversion. The agreement bench runs the transistor modulator and the model over the
-same 256 clocks from reset at +0.45 full scale. Its model leaves out integrator 1's charge-transfer fit,
-which would cost another charge-transfer run, and takes integrator 1's settled step error instead.
+what limits the conversion.
+
+The mod_dc bench runs the whole modulator on transistors over 256 clocks from reset at +0.45 full
+scale, and then the model over the same clocks. The transistor run has no noise and no mismatch, so
+the model there carries only the OTA's static transfer and both integrators' settled step errors. The
+first decision is taken on integrator 2's reset level, a tie that the run's numerical detail breaks,
+and the model takes that bit from the transistors. Besides the two counts of ones, the bench prints the
+first clock at which the bits differ and the rms difference of integrator 2's differential output at
+the decisions before it. At tt the difference grows about as the square of the clock count up to that
+clock, as a constant difference of about 0.07 mV in what integrator 1 integrates each clock would make
+it, and the sequences part where integrator 2 is near zero at a decision. The source of that difference
+is not traced; the offset bench gives integrator 1 an offset of about 0.001 mV without mismatch, so it
+is not an offset at zero input. The bench also counts the decisions whose
+bit differs from the sign of integrator 2's output by more than 1 mV, which catches a step control
+that lets the StrongARM decide wrongly (note on simulation time).

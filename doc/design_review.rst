@@ -170,3 +170,90 @@ integrator 1's OTA, no CMFB, no extraction), which added the cases D4 to D7.
      - None. The ss_cold rows hold with the limits as they are (summing node -0.115 V, integrator 1
        within 186 ns), and a larger limit there deepens the summing-node dip.
      - integ_step at ss_cold
+
+Review of the sign-off at commit c6446ef
+----------------------------------------
+
+The landing at commit c6446ef was read again against the specification and its CI run. The cases E1
+to E10 came from that reading and from the runs that repaired it. Each repair was run on the working
+tree with ``signoff sim`` at the bench's corners before the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The 256-clock transistor run was made twice at every corner (mod_dc and the agreement bench),
+       and CI took 262 minutes of CPU on 8 cores, more than two hours on 2 cores.
+     - high
+     - mod_dc is one command that runs the transistors and then the model over the same clocks. The
+       offset bench reads one four-clock pattern (the document on the mismatch of the extracted OTA), the
+       charge-transfer run measures seven phases (note on the first charge step after the wake hold) at
+       reltol 1e-4, the comparator offset bench ramps over +-60 mV and then +-4 mV on the same input
+       steps, and vddd_off averages four clock periods (note on simulation time).
+     - CI wall and CPU time in the README
+   * - E2
+     - The agreement bench compared the counts of ones, which any near-ideal model matches (185 of
+       256).
+     - medium
+     - mod_dc prints the first clock at which the model's bit and the transistors' bit differ and the
+       rms difference of integrator 2's output at the decisions before it. The model takes the first
+       decision, a tie at reset, from the transistors.
+     - model_first_difference and model_state_difference, reported at every corner
+   * - E3
+     - The common mode of the 256-clock runs was never read. With device bypass it came to 10.7 mV
+       from VCM at ff_hot, where the circuit gives about 5 mV.
+     - medium
+     - The 256-clock runs drop device bypass (note on the conversion common mode).
+     - conversion_cm_int1 and conversion_cm_int2 at every corner
+   * - E4
+     - At the default trtol the StrongARM decided up to 21 of 256 inputs wrongly at ss_cold, some of
+       them 89 mV from its threshold. The count of ones hid it, because the loop shapes a wrong
+       decision like quantisation error.
+     - high
+     - The 256-clock runs use trtol 3, which made no wrong decision at any corner and the same bits
+       as trtol 1 for 101 to 213 clocks (note on simulation time).
+     - conversion_decisions at every corner
+   * - E5
+     - Magic writes each merged finger array as one device with M, which leaves the kit's mismatch
+       draw at one finger's area, so the extraction's offset was twice the schematic's.
+     - medium
+     - make extract gives every merged device mult equal to its M (note on the
+       mismatch draw of the merged OTA arrays).
+     - offset_stretch, and the comparison in the document on the mismatch of the extracted OTA
+   * - E6
+     - The offset row judged the mean plus 3 sigma only, so the lower tail (-9.98 mV) was never judged.
+     - medium
+     - The locked row judges both tails.
+     - offset_stretch
+   * - E7
+     - The LOD check's markers sat on layer 210 of the product GDS, which Magic reports as unknown on
+       every read.
+     - low
+     - The markers are in a file beside the GDS that names its cell and digest (note on the
+       LOD markers in the OTA's GDS).
+     - tests of the LOD check with a missing and a mismatched marker file, and the ota_end_dummy fault
+   * - E8
+     - The logic's leakage was read at -40 C (1.21 nW), while the power-down row holds at 85 C.
+     - low
+     - The flow reads it from ff_100C_1v95, the fast Liberty nearest above 85 C, which is
+       pessimistic for 85 C.
+     - the flow bench's leakage figure and its tests
+   * - E9
+     - With VDDD switched off in power-down, SHORT was held only by the dead flop: 10 nA lifted it to
+       448 mV at tt and raised the power-down current by 4 %.
+     - high
+     - A weak NMOS in the clock generator, gated by its power-down signal, holds SHORT at VSSA (note on
+       SHORT left to the dead logic with VDDD off).
+     - vddd_off rows at every corner
+   * - E10
+     - The charge-transfer figures accepted an inverted output or DAC sign (every step ratio -1) as a
+       spread of zero.
+     - medium
+     - The figures refuse a step ratio outside 0.5 to 1.5.
+     - tests of the charge-transfer figures

@@ -14,3 +14,7 @@ ss_cold, where one-microsecond windows with VDDD on and off still differed by 0.
 ``reltol=1e-4`` added, the testbench gave 0.03 to 0.28 % over the four corners (``signoff sim`` of
 vddd_off), against 2.1 % at ff_hot and 4.0 % at tt with SHORT left to the dead logic, and the pd_current_vddd_change row
 holds it to 1 %. A run takes 151 to 170 s of transient analysis against 56 s at the defaults.
+
+The testbench was later shortened to 14 us, with VDDD off from 3.6 to 7.5 us and the two windows at 1.5
+to 3.5 us and 5 to 7 us (four clock periods each). ``signoff sim`` of vddd_off at the four corners then
+gave changes of 0.004 to 0.087 % and met every row, in 130 s of transient analysis at tt.

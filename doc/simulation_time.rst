@@ -25,7 +25,7 @@ Settings in use
      - 0.1 ns, 132 us, 20 ns
    * - charge_transfer (in the model bench)
      - gear
-     - reltol 1e-5, abstol 1e-14, vntol 1e-8, chgtol 1e-17
+     - reltol 1e-4, abstol 1e-14, vntol 1e-8, chgtol 1e-17
      - KLU
      - 0.1 ns, 6.14 us, 1 ns
 
@@ -494,3 +494,35 @@ quantisation error.
 The runs with trtol 3 and trtol 1 decide the same bits for the first 181, 185, 213 and 101 clocks at
 tt, ss_cold, ss_hot and ff_hot, where the small differences in the states part them. Run folders are
 under build/runs/me.
+
+CPU time of a CI run
+--------------------
+
+The clean-clone CI run of commit bdde906 took 1646 s of wall time and 192.5 minutes of CPU on 8 cores,
+against 30 minutes and 180 minutes. Summed over the run folders of that run (the time between each
+folder's first and last file, with eight runs at a time), mod_dc took 67.0 minutes over four corners,
+the model bench 44.7, offset 16.9, mod_dc_neg 15.7, vddd_off 10.9, comparator_offset 10.3, wake 8.3
+and every other bench under 4. The following changes came after it, each checked against that run or
+against the deck before it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - check
+     - time
+   * - charge-transfer run at reltol 1e-4 in place of 1e-5, other tolerances unchanged
+     - hand runs at tt and ss_hot (build/runs/me/ct_*): spread 0.0115575 against 0.0115672 % and
+       0.0223022 against 0.0222959 %, fit within 0.04 ppm over -0.3 to +0.3 V, the same bits
+     - 213 s against 454 to 462 s
+   * - comparator offset bench: coarse ramp over +-60 mV and fine ramp over +-4 mV, on the same input
+       steps as before
+     - six samples at tt (co_short2) gave the same offsets within 0.1 uV
+     - about a third less a sample
+   * - vddd_off in 14 us with windows of four clock periods, where it took 19.5 us with eight
+     - all four corners (tm_vddd): every row met, power-down current change 0.004 to 0.087 %
+     - 130 s at tt against about 160 s
+   * - the model's integrator update in plain Python floats, with np.interp's and np.polyval's
+       arithmetic
+     - the same bits and states over 2^17 clocks with noise, leakage and a step-error polynomial
+     - 1.4 s against 6.4 s a run of 2^17 clocks

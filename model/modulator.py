@@ -1,5 +1,6 @@
 """Difference equations of the modulator with the errors of its blocks, in differential volts."""
 
+import bisect
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -20,6 +21,25 @@ CP2 = 0.06e-12
 FULL_SCALE = 0.6
 
 
+def interpolate(value, points, values):
+    """np.interp for one value, on lists, with the same clamping and arithmetic."""
+    if value <= points[0]:
+        return values[0]
+    if value >= points[-1]:
+        return values[-1]
+    index = bisect.bisect_right(points, value) - 1
+    slope = (values[index + 1] - values[index]) / (points[index + 1] - points[index])
+    return slope * (value - points[index]) + values[index]
+
+
+def polynomial(coefficients, value):
+    """np.polyval for one value: Horner's rule, highest power first."""
+    result = 0.0
+    for coefficient in coefficients:
+        result = result * value + coefficient
+    return result
+
+
 @dataclass
 class Integrator:
     """One delaying integrator: ideal gains and the errors that the block benches give.
@@ -35,13 +55,27 @@ class Integrator:
     dac: float = 0.0
     gain_table: tuple = None
     step_error: tuple = (0.0,)
+    _transfer: tuple = field(default=None, init=False, repr=False, compare=False)
 
     def summing_error(self, output):
         """Ota input that holds the output, with the sign that the charge balance takes."""
         if self.gain_table is None:
             return 0.0
-        outputs, inputs = self.gain_table
-        return -np.sign(output) * abs(np.interp(output, outputs, inputs) - np.interp(0.0, outputs, inputs))
+        outputs, inputs, zero = self.transfer()
+        output = float(output)
+        held = interpolate(output, outputs, inputs)
+        return -((output > 0) - (output < 0)) * abs(held - zero)
+
+    def transfer(self):
+        """The gain table as plain lists and the input at zero output, kept while the table stays the same.
+
+        The model calls this four times a clock, and numpy's per-call cost on single values set the
+        model bench's run time.
+        """
+        if self._transfer is None or self._transfer[0] is not self.gain_table:
+            outputs, inputs = (list(map(float, part)) for part in self.gain_table)
+            self._transfer = (self.gain_table, (outputs, inputs, interpolate(0.0, outputs, inputs)))
+        return self._transfer[1]
 
     def update(self, state, step, noise_now=0.0, noise_before=0.0):
         """State after one integrate phase that adds the ideal step, from the charge at the summing node.
@@ -51,7 +85,7 @@ class Integrator:
         """
         total = (self.sampling + self.integrating + self.dac + self.parasitic) / self.integrating
         held = (self.integrating + self.parasitic) / self.integrating
-        step = step * (1.0 + np.polyval(self.step_error, step))
+        step = step * (1.0 + polynomial(self.step_error, step))
         start = state - held * (self.summing_error(state) + noise_before)
         target = start + step
         new = target

@@ -221,10 +221,10 @@ Layout of the project
 | circuits/ | one cell a file: ota, cmfb, bootsw, bootref, strongarm, srlatch, clockgen, bias, and the levels above (integrator, modulator) |
 | benches/ | ngspice decks and the Python measurements that read their tables |
 | sizing/ | gm/ID and delay tables, and the sizing scripts |
-| model/ | the ideal loop, the model's difference equations, its noise sequences, spectrum and parameter readers, and the command of the model, agree and noise benches |
+| model/ | the ideal loop, the model's difference equations, its noise sequences, spectrum and parameter readers, and the command of the model, mod_dc and noise benches |
 | rtl/ | the self-test controller, its self-checking testbench and reset test, and their Icarus runner |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script, sign-off timing, and the layout plot's generator |
-| layout/ | the OTA's gdstk script, the LOD check, the Magic extraction script and the layout plot's generator |
+| layout/ | the OTA's gdstk script with its LOD marker file, the LOD check, the Magic extraction script and the script that gives the extraction's merged devices their mult, and the layout plot's generator |
 | signoff/ | the sign-off configurations (the models one and the drawn OTA's), the locked limits, the pending list, and the configurations of the crossings and of the self-test on transistors, both outside CI |
 | tests/ | tests of the measurement code and the LOD check, with the inputs that the project wrote in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its generated results table and curves (and their generators), the design review, the crossings, the simulation-time note and the design failure notes |
