@@ -68,7 +68,8 @@ PASS           output     self-test count within 128 ± 12; valid while DONE is 
 SHORT runs from the controller to the modulator inside the block. It is also the modulator's own input
 port, so a test system can drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
-that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench).
+that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
+commit ae4aa34).
 
 Operation
 ---------
@@ -94,8 +95,8 @@ density rows count.
 
 VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
 power-down current. The routed controller leaks 1.98 µW at ff_100C_1v95, the kit's fast Liberty nearest
-above 85 °C and so pessimistic for 85 °C, against 1.2 nW at ff_n40C_1v95 (``signoff sim`` of the flow
-bench with its leakage pass). SHORT is the only input of the analog part that comes from the VDDD
+above 85 °C and so pessimistic for 85 °C (clean-clone CI run of commit ae4aa34), against 1.2 nW at
+ff_n40C_1v95 (clean-clone CI run of commit 48ce7b4). SHORT is the only input of the analog part that comes from the VDDD
 domain, and the clock generator's pull-down holds it. CLK and PD come from outside the block, and RSTN
 and BIT drive only gates of the logic. VDDD must be back within its range before PD falls. RSTN then
 holds the controller in reset while its flops power up, and rises 2.0 to 2.5 µs after PD falls. DONE
@@ -103,9 +104,9 @@ and PASS are not driven while VDDD is off, so a result must be read before VDDD 
 
 The vddd_off testbench runs the whole modulator with SHORT, BIT and RSTN wired to the kit's
 sky130_fd_sc_hd__dfrtp_1 and dfstp_1 cells on VDDD, and switches VDDD to 0 V and back while PD is high
-and CLK runs, with 10 nA pushed into SHORT while VDDD is off. At the four locked corners
-(``signoff sim`` of vddd_off) the analog power-down current with VDDD at 0 V stayed within 0.3 % of its
-value with VDDD on (0.309 µA at ff_hot), SHORT stayed below 1 mV, and every flop came up in its reset
+and CLK runs, with 10 nA pushed into SHORT while VDDD is off. At the four locked corners (clean-clone
+CI run of commit ae4aa34) the analog power-down current with VDDD at 0 V stayed within 0.09 % of its
+value with VDDD on (0.310 µA at ff_hot), SHORT stayed below 1 mV, and every flop came up in its reset
 state.
 
 Self-test
@@ -209,10 +210,14 @@ the model there carries only the OTA's static transfer and both integrators' set
 first decision is taken on integrator 2's reset level, a tie that the run's numerical detail breaks,
 and the model takes that bit from the transistors. Besides the two counts of ones, the bench prints the
 first clock at which the bits differ and the rms difference of integrator 2's differential output at
-the decisions before it. At tt the difference grows about as the square of the clock count up to that
-clock, as a constant difference of about 0.07 mV in what integrator 1 integrates each clock would make
-it, and the sequences part where integrator 2 is near zero at a decision. The source of that difference
-is not traced; the offset bench gives integrator 1 an offset of about 0.001 mV without mismatch, so it
-is not an offset at zero input. The bench also counts the decisions whose
+the decisions before it. In the clean-clone CI run of commit ae4aa34 the bits agree over the first 53,
+28, 53 and 14 clocks at tt, ss_cold, ss_hot and ff_hot. Integrator 1's output of the transistors drifts
+from the model's, driven by the same bits, by 0.017 to 0.042 mV a clock, as a constant difference of 0.07
+to 0.17 mV in what integrator 1 integrates would make it. Integrator 2 turns that drift into a
+difference that grows about as the square of the clock count, and the sequences part where integrator 2
+is near zero at a decision. The source of the drift is not traced; the offset bench gives integrator 1
+an offset of about 0.001 mV without mismatch, so it is not an offset at zero input. The ideal loop,
+without the OTA's transfer and the step errors, agrees with the transistors over 67 clocks at tt and
+ss_hot, longer than the model, and over the same clocks at the other two corners. The bench also counts the decisions whose
 bit differs from the sign of integrator 2's output by more than 1 mV, which catches a step control
 that lets the StrongARM decide wrongly (note on simulation time).

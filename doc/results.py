@@ -22,6 +22,7 @@ SOURCES = {
     "clock_phases": "schematic",
     "ota_loop": "extracted OTA",
     "ota_alone": "extracted OTA",
+    "vddd_off": "extracted OTA, rest schematic, kit flops",
 }
 OTHERWISE = "extracted OTA, rest schematic"
 # figures that a model command measures on transistors before it runs the model

@@ -526,3 +526,6 @@ against the deck before it:
        arithmetic
      - the same bits and states over 2^17 clocks with noise, leakage and a step-error polynomial
      - 1.4 s against 6.4 s a run of 2^17 clocks
+
+With these changes the clean-clone CI run of commit ae4aa34 took 1371 s of wall time and 161.2 minutes
+of CPU on 8 cores.

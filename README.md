@@ -26,7 +26,7 @@ table of every row at every corner with the curves drawn from the same run.
 Results
 -------
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 48ce7b4 with an empty HOME
+All figures below come from one run of `.ci/run` on a clean clone of commit ae4aa34 with an empty HOME
 (`signoff run` on signoff/azuregauge.toml and signoff/ota.toml), at the four locked corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot (1.98 V, 85 °C). The OTA is
 simulated from its extracted layout (Magic, capacitance only, no sa or sb), and every other block from
@@ -40,26 +40,30 @@ are silent in transient.
 | ones density, −0.45 FS, 256 clocks from reset | 0.27734 (71 bits) | tt | 0.255 to 0.295 | yes | extracted OTA, rest schematic |
 | OTA phase margin, integrator 1 / 2, worse phase | 78.7 / 79.7 deg | ss_cold | ≥ 55 deg | yes | extracted OTA |
 | CM loop phase margin, integrator 1 / 2 | 82.8 / 80.3 deg | ss_cold | ≥ 45 deg | yes | extracted OTA |
-| integrator 1 / 2 step to 0.1 % | 187.0 / 106.0 ns | ss_cold / ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic |
+| integrator 1 / 2 step to 0.1 % | 186.9 / 105.9 ns | ss_cold / ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic |
 | wake, PD release to both CMs within 10 mV | 1.87 µs | ss_hot | ≤ 5 µs | yes | extracted OTA, rest schematic |
 | analog power-down current, clock running | 0.34 µA | ff_hot | ≤ 2 µA | yes | extracted OTA, rest schematic |
 | active supply current | 164.1 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic |
 | bias start-up after ramp / after PD, current ratio | 1.000 / 1.000 | all | 0.95 to 1.05 | yes | extracted OTA, rest schematic |
-| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 85.7 dB (86.6 at tt) | ss_hot | ≥ 80 dB | yes | model |
-| model against transistors, ones density over 256 clocks | 0 | all | ≤ 0.015 | yes | model and transistors |
+| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 85.6 dB (86.6 at tt) | ss_hot | ≥ 80 dB | yes | model |
+| model against transistors, ones density over the same 256 clocks | 0 | all | ≤ 0.015 | yes | model and transistors |
+| first clock at which the model's and the transistors' bits differ; rms difference of integrator 2's output before it | 14; 3.4 mV (53; 6.9 mV at tt) | ff_hot | reported | | model and transistors |
 | self-test logic: bench failures, unknowns after reset | 0, 0 | | 0 | yes | logic (Icarus) |
 | self-test logic: violations, setup / hold slack slow, fast | 0; 9.35 / 0.58 ns, 9.73 / 0.12 ns | | 0, ≥ 0 | yes | routed logic, 5 % derate |
-| self-test logic leakage | 1.21 nW | fast Liberty | reported | | routed logic |
-| SNDR, stretch | 85.7 dB | ss_hot | ≥ 88 dB | no (stretch) | model |
-| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −9.98 / +8.87 mV | tt | ≤ 10 mV (stretch) | yes | extracted OTA, rest schematic |
+| self-test logic leakage | 1982 nW | ff_100C_1v95 Liberty | reported | | routed logic |
+| SNDR, stretch | 85.6 dB | ss_hot | ≥ 88 dB | no (stretch) | model |
+| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −3.96 / +3.95 mV | tt | ±10 mV (stretch) | yes | extracted OTA, rest schematic |
 | in-band noise, kT/C, OTA and comparator noise alone | 10.6 µV | ss_hot | ≤ 12 µV (own) | yes | model |
-| integrator 1 step to 0.1 %, design target | 187.0 ns | ss_cold | ≤ 150 ns (own) | no | extracted OTA, rest schematic |
-| spread of transferred charge over input and bit | 0.0227 % (0.0118 at tt) | ss_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
+| integrator 1 step to 0.1 %, design target | 186.9 ns | ss_cold | ≤ 150 ns (own) | no | extracted OTA, rest schematic |
+| both integrators' output common mode from VCM at the phase ends, last 64 of 256 clocks | 4.14 / 3.80 mV | ff_hot | ≤ 10 mV (own) | yes | extracted OTA, rest schematic |
+| decisions against the sign of integrator 2's output beyond 1 mV, 256 clocks | 0 | all | 0 (own) | yes | extracted OTA, rest schematic |
+| spread of transferred charge over input and bit | 0.0223 % (0.0116 at tt) | ss_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
 | comparator offset, mean ± 3σ of 30 samples | −20.1 / +17.7 mV | tt | ±40 mV (own) | yes | schematic |
+| analog power-down current with VDDD at 0 V; change from VDDD on | 0.310 µA; 0.087 % | ff_hot; ss_cold | ≤ 2 µA; ≤ 1 % (own) | yes | extracted OTA, rest schematic, kit flops |
 | drawn OTA: area, DRC errors, LVS | 9505 µm², 0, match | | zero errors, match | yes | layout |
 
 The model's SNDR with each effect alone shows what limits it. At ss_hot, the worst corner, OTA flicker
-noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise 93.4 dB, integrator settling 96.6 dB,
+noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise 93.4 dB, integrator settling 94.3 dB,
 the leakage 123.5 dB and the comparator's offset and noise 127.2 dB, against 127.1 dB for the ideal
 loop at −6 dBFS (model bench, same run).
 
@@ -69,20 +73,22 @@ of the long runs. All four planted faults are caught in the same run: a dropped 
 input pair (the LOD check), a broken bias start-up (bias_start_ramp), a bias core resistor ten times too
 long (inband_noise) and the self-test window one count short (logic_bench).
 
-The extracted OTA writes each finger as one device with m, and the kit's mismatch model does not divide
-its draw by m, so all fingers of a device share one draw sized for a single finger. The offset figure
-above is therefore about twice what the drawn arrays would give: 30 samples of the same bench with the
-schematic OTA gave a 3σ of 4.9 mV (mean −0.5 mV) in a separate `signoff sim --schematic` run.
+Magic writes each merged finger array of the OTA as one device with M, and the kit sizes its mismatch
+draw by w·l·mult, so `make extract` gives every merged device mult equal to its M. The offset above is
+then the drawn arrays' own: 30 samples of the same bench on the schematic gave a σ within 3 % of the
+extraction's (the document on the mismatch of the extracted OTA).
 
 The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim) raised
 PASS at tt with 128 ones counted and DONE after 288 clocks of SHORT, in 881 s of transient analysis on one
 thread, in the clean clone of commit 48ce7b4 after its CI run (no other run beside it).
 
-In the same CI run the 256-clock runs took 436 to 519 s of transient analysis each (mod_dc, mod_dc_neg)
-and 445 to 506 s (agree) on one thread, and the model bench 835 to 925 s in all, against a budget of
-8 minutes (the note on simulation time). That run of `.ci/run` took 1647 s of wall time and 205.1
-minutes of CPU on 8 cores, and ended with SIGNOFF OPEN for azuregauge (46 of 48 rows met, the two
-others pending) and SIGNOFF PASS for ota.
+In the same CI run each 256-clock run took 861 to 959 s of transient analysis on one thread (mod_dc at
+four corners and mod_dc_neg), against a budget of 8 minutes that stays open in signoff/pending: the
+runs use trtol 3 and no device bypass, because the faster settings decided the comparator wrongly or
+moved the common mode (the note on simulation time). The model bench took 304 to 410 s a corner, and
+the 30 offset samples 32 to 39 s each. That run of `.ci/run` took 1371 s of wall time and 161.2 minutes
+of CPU (160.2 user, 1.1 system, from `times`) on 8 cores, against 30 minutes and 180 minutes, and ended
+with SIGNOFF OPEN for azuregauge (55 of 57 rows met, the two others pending) and SIGNOFF PASS for ota.
 
 Ports
 -----
@@ -106,7 +112,8 @@ SHORT runs from the self-test controller to the modulator's input switches, and 
 sampling capacitors' input plates to VCM in place of the input. The modulator's netlist keeps it as a
 port, so a test system can also drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
-that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench).
+that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
+commit ae4aa34).
 
 Operation
 ---------
@@ -125,8 +132,8 @@ after a long sleep. Both integrators are released together at a rising CLK edge.
 
 VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
 power-down current. The routed controller leaks 1.98 µW at ff_100C_1v95, the kit's fast Liberty nearest
-above 85 °C and so pessimistic for 85 °C, against 1.2 nW at ff_n40C_1v95 (`signoff sim` of the flow
-bench with its leakage pass). SHORT is the only input of the analog part that comes
+above 85 °C and so pessimistic for 85 °C (the CI run above), against 1.2 nW at ff_n40C_1v95 (the
+clean-clone CI run of commit 48ce7b4). SHORT is the only input of the analog part that comes
 from the VDDD domain, and the clock generator's pull-down holds it. CLK and PD come from outside the
 block, and RSTN and BIT drive only gates of the logic. VDDD must be back within its range before PD
 falls. RSTN then holds the controller in reset while its flops power up, and rises 2.0 to 2.5 µs after
@@ -136,13 +143,13 @@ switched off.
 The vddd_off testbench runs the whole modulator, with the OTA extracted, and wires SHORT, BIT and RSTN
 to the kit's sky130_fd_sc_hd__dfrtp_1 and dfstp_1 cells on VDDD. With PD high and CLK running, VDDD is
 switched to 0 V and back, 10 nA is pushed into SHORT while VDDD is off, and PD then falls. A second
-clock generator in power-down has its SHORT driven high by a powered flop. `signoff sim` of vddd_off at
-each locked corner gave:
+clock generator in power-down has its SHORT driven high by a powered flop. The CI run above gave:
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| analog power-down current, VDDD on / at 0 V | 0.1346 / 0.1345 µA | 0.1095 / 0.1098 µA | 0.1169 / 0.1168 µA | 0.3091 / 0.3092 µA |
-| highest SHORT while VDDD is off and returns | 0.68 mV | 0.51 mV | 0.94 mV | 0.79 mV |
+| analog power-down current with VDDD at 0 V, change from VDDD on | 0.1350 µA, 0.043 % | 0.1098 µA, 0.087 % | 0.1173 µA, 0.008 % | 0.3098 µA, 0.012 % |
+| highest SHORT while VDDD is off and returns | 0.66 mV | 0.49 mV | 0.92 mV | 0.78 mV |
+| current into the VDDD rail at 0 V | 0.58 nA | 0.39 nA | 0.53 nA | 0.29 nA |
 | flops out of their reset state after VDDD returns, SHORT not high after RSTN rises | 0 | 0 | 0 | 0 |
 | drop of SHORT driven high against the pull-down | 60 mV | 68 mV | 44 mV | 58 mV |
 
@@ -190,7 +197,7 @@ Two commands do the whole set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID and delay tables, prints the sizes, converts at +0.45 full scale at the typical corner and prints the ones density beside the ideal loop's (about 25 minutes, most of it the 256-clock run) |
+| `make` | builds the gm/ID and delay tables, prints the sizes, converts at +0.45 full scale at the typical corner with the model beside it and prints the ones density beside the ideal loop's (about 18 minutes, most of it the 256-clock run) |
 | `make test` | what CI runs: the tables, the sizing scripts, the measurement tests, the OTA's extraction, `signoff run` on every configuration in signoff/, and the list of open items |
 
 While designing, one bench at one corner is run with `signoff sim signoff/azuregauge.toml BENCH --corner tt`.
