@@ -5,7 +5,7 @@ TABLES := build/sizing
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all convert tables sizes check test clean layout lod extract crossings flow flow-image datasheet selftest-tran
+.PHONY: all convert tables sizes check test clean layout lod extract crossings flow flow-image datasheet selftest-tran offset-drift
 
 all: convert
 
@@ -71,18 +71,28 @@ flow:
 	bash flow/run.sh
 
 flow-image:
-	$(PYTHON) flow/layout_png.py build/flow/orfs/results/sky130hd/selftest/base/6_final.gds doc/selftest_layout.png
+	$(PYTHON) flow/layout_png.py build/flow/orfs/results/sky130hd/adc/base/6_final.gds doc/adc_layout.png
 
 COSIM := build/logic/selftest_cosim.vvp
 
 # the testbench's top comes first, so that the controller takes its timescale
-$(COSIM): benches/selftest_cosim.sv rtl/selftest.sv
+$(COSIM): benches/selftest_cosim.sv rtl/arbiter.sv rtl/selftest.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s selftest_cosim -o $@ $^
 
 # the whole self-test on transistors at typical, outside CI
 selftest-tran: extract $(COSIM)
 	$(SIGNOFF) sim signoff/selftest/selftest.toml selftest_tran --corner tt --out build/runs/selftest_tran
+
+# offset left after a calibration at tt, 27 C, 1.8 V: ten mismatch samples at the temperature and
+# supply extremes, outside CI. the plain tt run shows that each sample keeps its seed at every corner
+offset-drift: extract
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 10 -j 3 --out build/runs/drift/plain || status=1; \
+	$(SIGNOFF) sim signoff/drift/drift.toml offset --corner tt,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high \
+		--samples 10 -j 3 --out build/runs/drift/corners || status=1; \
+	$(PYTHON) benches/drift.py build/runs/drift/corners build/runs/drift/plain 10 || status=1; \
+	exit $$status
 
 # the datasheet's table and curves from the last `make test`; RUN names that run
 RUN ?= the last make test in this tree

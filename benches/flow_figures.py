@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-RUN = Path("sky130hd/selftest/base")
+DESIGN = "adc"
 CORNERS = ("slow", "fast")
 # leakage at ff_100C_1v95, the fast Liberty nearest above 85 C, so pessimistic for 85 C
 LEAKAGE = "leakage"
@@ -135,9 +135,10 @@ def timing(path):
     return {"setup_ns": slack["max"], "hold_ns": slack["min"], "leakage_nw": float(totals[0].group(3)) * 1e9}
 
 
-def figures(orfs, timing_dir):
-    reports = Path(orfs) / "reports" / RUN
-    route_log = Path(orfs) / "logs" / RUN / "5_2_route.log"
+def figures(orfs, timing_dir, design=DESIGN):
+    run = Path("sky130hd") / design / "base"
+    reports = Path(orfs) / "reports" / run
+    route_log = Path(orfs) / "logs" / run / "5_2_route.log"
     result = {
         "violations": route_violations(reports / "5_route_drc.rpt", route_log)
         + antenna_violations(reports / "drt_antennas.log", route_log)
@@ -151,12 +152,13 @@ def figures(orfs, timing_dir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="sign-off figures of the self-test controller's flow")
+    parser = argparse.ArgumentParser(description="sign-off figures of the logic's flow")
+    parser.add_argument("--design", default=DESIGN, help="the flow's DESIGN_NAME")
     parser.add_argument("orfs", help="the flow's WORK_HOME")
     parser.add_argument("timing", help="folder of timing_slow.rpt, timing_fast.rpt and timing_leakage.rpt")
     args = parser.parse_args(argv)
     try:
-        result = figures(args.orfs, args.timing)
+        result = figures(args.orfs, args.timing, args.design)
     except FlowReportError as error:
         print(f"flow figures: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,9 @@ offset: input-referred offset of integrator 1 with its switches, from its drift 
 .include supplies.inc
 
 * gear, because trapezoidal integration rang the strongarm into false decisions; klu is faster here
-.option klu method=gear
+* trtol 1: at the default of 7 one mismatch sample at 85 C and 1.62 V moved integrator 1 by half a dac
+* step on two clocks (note on the offset bench's step control)
+.option klu method=gear trtol=1
 
 * zero differential input, 1 kohm per side
 vinp inp_source 0 0.9

@@ -12,10 +12,23 @@ module selftest_cosim (
     output logic [8:0] ones
 );
 
-  selftest controller (
+  logic start;
+
+  // the request path of the ADC's logic, with CAL held low
+  arbiter requests (
       .clk(clk),
       .rst_n(rst_n),
       .test(test),
+      .cal(1'b0),
+      .busy(short),
+      .start_test(start),
+      .start_cal()
+  );
+
+  selftest controller (
+      .clk(clk),
+      .rst_n(rst_n),
+      .start(start),
       .bitstream(bitstream),
       .short(short),
       .done(done),

@@ -40,9 +40,12 @@ vtest test 0 0
 
 xdut vdda vssa vinp vinn vrefp vrefn vcm clk pd short bit rstn modulator
 
-* logic on vddd: short's flop with d high, so short rises at the first clock after rstn, the test
-* synchroniser's set flop, and the flop that samples bit
-xshortflop clk vddd rstn 0 0 vddd vddd short sky130_fd_sc_hd__dfrtp_1
+* logic on vddd: short is the or of the self-test's and the calibration's flops, as in the logic's top;
+* the first has d high, so short rises at the first clock after rstn. Then the request synchroniser's set
+* flop, and the flop that samples bit
+xtestshort clk vddd rstn 0 0 vddd vddd test_short sky130_fd_sc_hd__dfrtp_1
+xcalshort clk 0 rstn 0 0 vddd vddd cal_short sky130_fd_sc_hd__dfrtp_1
+xshortor test_short cal_short 0 0 vddd vddd short sky130_fd_sc_hd__or2_1
 xtestflop clk test rstn 0 0 vddd vddd test_sync sky130_fd_sc_hd__dfstp_1
 xbitflop clk bit rstn 0 0 vddd vddd bit_sync sky130_fd_sc_hd__dfrtp_1
 cshort short 0 20f

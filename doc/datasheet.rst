@@ -1,12 +1,14 @@
 azuregauge datasheet
 ====================
 
-azuregauge is a second-order, single-bit, switched-capacitor delta-sigma modulator on SKY130 for a
-power-management chip. It converts divided rail and battery voltages in a 1 kHz band at 80 dB SNDR,
-clocked at 2 MHz from the bench (oversampling ratio 1000), with a differential full scale of ±0.6 V. It
-is powered down between readings, wakes within a few microseconds, draws well under a microampere while
-off, and carries a self-test that a production tester starts with one pin. Supply is 1.62 to 1.98 V
-and temperature −40 to 85 °C.
+azuregauge is an ADC on SKY130 for a power-management chip: a second-order, single-bit,
+switched-capacitor delta-sigma modulator with a sinc3 decimator and an offset calibration. It converts
+divided rail and battery voltages in a 1 kHz band at 80 dB SNDR, clocked at 2 MHz from the bench
+(oversampling ratio 1000), with a differential full scale of ±0.6 V, and gives the bitstream and signed
+24-bit words (±2^23 codes for ±0.6 V) at 7.8, 3.9 or 1.95 kS/s. It is powered down between readings,
+wakes within a few microseconds, draws well under a microampere while off with its logic supply
+switched off, and carries a self-test that a production tester starts with one pin. Supply is 1.62 to
+1.98 V and temperature −40 to 85 °C.
 
 Design
 ------
@@ -51,18 +53,29 @@ Ports
 port           direction  description
 =============  =========  ==========================================================================
 VDDA, VSSA     supply     analog supply 1.62 to 1.98 V, ground
-VDDD           supply     self-test logic supply, equal to VDDA; may be off while PD is high
+VDDD           supply     logic supply, equal to VDDA; may be off while PD is high
 VINP, VINN     input      differential input, common mode 0.9 V, ±0.6 V differential full scale
 VREFP, VREFN   input      references, 1.2 V and 0.6 V; 2 to 6 µA bias the DAC limiters while converting
 VCM            input      0.9 V, output common mode of both integrators
 CLK            input      2 MHz, 50 % duty
 PD             input      power-down, high is off, asynchronous
-TEST           input      self-test request, asynchronous, acted on at its rising edge
+TEST           input      self-test request, asynchronous, acted on at its rising edge, which must
+                          come after RSTN is high
+CAL            input      offset calibration request, as TEST
+DEC[1:0]       input      decimation ratio: 00 for 256, 01 for 512, 10 or 11 for 1024
+OFFSET_IN      input      24-bit signed host write of the offset register, taken at a rising CLK edge
+                          while OFFSET_WR is high
+OFFSET_WR      input      write strobe of the offset register
 BIT            output     bitstream, valid from the rise of p1 plus the comparator delay
 RSTN           output     low in power-down and through the wake hold; resets the self-test controller,
                           also while VDDD returns
 DONE           output     self-test finished; held until the next request or PD
 PASS           output     self-test count within 128 ± 12; valid while DONE is high
+CAL_DONE       output     calibration finished, offset register loaded; falls when one is accepted
+DOUT[23:0]     output     signed word, offset removed, ±2^23 for ±0.6 V, saturating at 2^23 − 1 and
+                          −2^23; changes only with DRDY
+DRDY           output     one CLK period high in the clock in which DOUT holds a new word
+OFFSET_OUT     output     24-bit offset register, cleared by reset
 =============  =========  ==========================================================================
 
 SHORT runs from the controller to the modulator inside the block. It is also the modulator's own input
@@ -112,13 +125,76 @@ state.
 Self-test
 ~~~~~~~~~
 
-The controller is reset while RSTN is low, so PD clears it at once and its release follows the wake
-hold. TEST passes two flops that reset to 1 before the edge detector, so that a request close to a CLK
-edge is taken one clock later at most, and a TEST held high through reset starts nothing. On a rising
-TEST the controller asserts SHORT, which connects both sampling capacitors' input plates to VCM, waits
+The logic is reset while RSTN is low, so PD clears it at once and its release follows the wake hold.
+TEST and CAL each pass two flops that reset to 1 before their edge detectors, so that a request close to
+a CLK edge is taken one clock later at most, and a request held high through reset starts nothing. One
+arbiter starts one sequence at a time: TEST goes before CAL when both rise at the same edge, and a
+request that arrives while SHORT is high is dropped and raises neither DONE nor CAL_DONE. On an
+accepted TEST the controller asserts SHORT, which connects both sampling capacitors' input plates to VCM, waits
 32 clocks, counts the ones of the next 256 bits and then raises DONE with SHORT falling. PASS is set
 when the count lies within 128 ± 12 (116 to 140). A new rising TEST after DONE clears DONE and PASS and
-starts again. A request during a test is ignored. One test takes 289 clocks (145 µs at 2 MHz).
+starts again. One test takes 289 clocks (145 µs at 2 MHz).
+
+Decimator
+~~~~~~~~~
+
+The decimator is a sinc3 filter: three integrators at the clock on the bit (0 or 1) and three
+differentiators at the word rate, on 31-bit unsigned modular arithmetic, which holds the filter's
+output range of 0 to R³ exactly at every R. Mid-scale (R³/2) is subtracted after the last
+differentiator, and the word is scaled to ±2^23 for ±0.6 V at every R, rounded half up at R = 512 and
+1024. The offset register is subtracted on 26 bits and the result saturates to 2^23 − 1 and −2^23, so
+a bitstream of all ones reads 2^23 − 1 and one of all zeros −2^23.
+
+======  ======  ===========  =======  ====================  ===========  =========================
+DEC     R       word rate    −3 dB    droop at 1 kHz        first null   use
+======  ======  ===========  =======  ====================  ===========  =========================
+00      256     7812.5 S/s   2043 Hz  −0.71 dB              7812.5 Hz    the 1 kHz band
+01      512     3906.25 S/s  1021 Hz  −2.87 dB              3906.25 Hz   readings to a few 100 Hz
+10, 11  1024    1953.1 S/s   511 Hz   beyond Nyquist        1953.1 Hz    DC readings
+======  ======  ===========  =======  ====================  ===========  =========================
+
+At R = 1024 the Nyquist frequency (977 Hz) lies below the 1 kHz band, so that ratio serves DC readings,
+where its lower noise counts. A word is formed every R clocks from reset. DOUT and DRDY change at the
+same rising CLK edge, and DRDY stays high for that one clock. DRDY is held back, and DOUT keeps its last
+word, for the first three words after reset, after a change of DEC, after either edge of SHORT, and for
+every word while SHORT is high. The DEC register resets to 00, so a DEC other than 00 restarts the count
+at the first clock after reset. The fourth word after SHORT falls holds no bit taken while SHORT was
+high.
+
+Offset calibration
+~~~~~~~~~~~~~~~~~~
+
+On an accepted CAL the calibration asserts SHORT, which puts VCM on both input plates, lets three words
+pass so that the modulator and the filter settle on the shorted input, adds the next 8 words as they
+leave the filter before the offset is subtracted, and stores (sum + 4) / 8, rounded toward minus
+infinity, in the offset register. It then releases SHORT and raises CAL_DONE, which had fallen when
+the calibration was accepted. A change of DEC during a calibration restarts its count of words, and PD
+aborts it.
+
+======  =============================  ==================
+R       CAL to CAL_DONE                at 2 MHz, at most
+======  =============================  ==================
+256     10R + 4 to 11R + 3 clocks      1.41 ms
+512     10R + 4 to 11R + 3 clocks      2.82 ms
+1024    10R + 4 to 11R + 3 clocks      5.63 ms
+======  =============================  ==================
+
+The 8-word mean at R = 256 carries several codes of noise, so a calibration at R = 1024 leaves the best
+zero. In the logic bench, with a bitstream that stands for a 1.5 mV offset, the 11 words after a
+calibration at R = 1024 averaged −0.55 codes.
+
+The offset register is the host's as well as the calibration's. It reads on OFFSET_OUT and is written
+through OFFSET_IN at a rising CLK edge while OFFSET_WR is high, and a calibration that ends in the same
+clock wins. Reset clears it. A host can use it in three ways:
+
+- keep the register while VDDD is switched off in power-down, and write it back after the wake instead
+  of calibrating again;
+- calibrate once and write the value back after each reset;
+- make a system calibration: apply zero at its own input pins, write zero to the register, read the
+  mean of some words, and write that mean, which then removes the offset of the whole input path.
+
+What a calibration leaves is the offset's drift with temperature and supply (see the offset drift
+document).
 
 Characteristics
 ---------------
@@ -169,9 +245,11 @@ The curves are drawn by doc/plots.py from the same run (CI run of commit 48ce7b4
 
    The drawn OTA (layout/plot.py).
 
-.. figure:: selftest_layout.png
+.. figure:: adc_layout.png
 
-   The routed self-test controller (flow/layout_png.py).
+   The routed logic: self-test, calibration and decimator, 28,321 µm² at 34 % utilisation
+   (flow/layout_png.py on the GDS of a ``signoff sim`` run of the flow bench on the same sources as the
+   README's CI run).
 
 The model
 ---------

@@ -257,3 +257,79 @@ tree with ``signoff sim`` at the bench's corners before the CI run that the READ
      - medium
      - The figures refuse a step ratio outside 0.5 to 1.5.
      - tests of the charge-transfer figures
+
+Review of the decimator and the offset calibration
+--------------------------------------------------
+
+The section of the plan on the decimator and the offset calibration was reviewed before it was built,
+and the cases F1 to F6 became requirements, each with its own test. F7 to F9 came up while the logic
+and its benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - With BIT taken as +-1, a sinc3 on 1 + 3 log2(R) bits wraps an all-ones stream to negative full
+       scale, so an over-range rail reads as a dead one, and DOUT can't hold +2^23 either.
+     - high
+     - BIT enters as 0/1 into unsigned modular arithmetic, mid-scale is subtracted after the last
+       differentiator, and the word saturates at 2^23 - 1 and -2^23 after the offset is subtracted on
+       26 bits.
+     - the model's tests of all ones and all zeros at every R and of the offset's saturation; the logic
+       bench's word-for-word cases (all ones and zeros at each R, full scale with a negative offset)
+   * - F2
+     - At R = 1024 the Nyquist frequency (977 Hz) lies below the 1 kHz band.
+     - high
+     - R = 256 is the default; 512 and 1024 serve DC readings, and each R's passband, droop and first
+       null are stated.
+     - adc_sndr at R = 256 at every corner
+   * - F3
+     - Words of the shorted input, and words that mix shorted and live input, carried DRDY and read as
+       0 V or an undervoltage.
+     - high
+     - DRDY is held back for three words after reset, a change of DEC and either edge of SHORT, and while
+       SHORT is high.
+     - the model's DRDY tests and the logic bench's SHORT, DEC-change and reset cases
+   * - F4
+     - TEST and CAL on one edge both ran, with two owners of SHORT.
+     - high
+     - One arbiter with TEST first; a request that is not accepted raises neither DONE nor CAL_DONE.
+     - adc_tb cases: both on one edge, CAL during a test and the reverse
+   * - F5
+     - Every sleep cleared the offset register, and a CAL raised with the PD release was lost.
+     - high
+     - The host reads and writes the register, and a request must rise after RSTN is high; one held
+       high through the release starts nothing.
+     - adc_tb cases: PD falling with CAL high, PD rising during a calibration, a register write during
+       conversion
+   * - F6
+     - The logic's leakage at ff_100C_1v95 is 36.6 uW for the routed top, against the analog's 2 uA
+       power-down budget.
+     - high
+     - VDDD may be switched off in power-down (E9), and the host keeps the register (F5).
+     - logic_leakage of the flow bench, vddd_off rows
+   * - F7
+     - The flow's timing reports were refused for open SUM pins of adder cells, and then for the open
+       output of a tie cell behind a decimator flag that held 1 after the first clock.
+     - medium
+     - ABC maps the arithmetic without the adder cells, and the flag is gone (note on the adder cells
+       with open outputs).
+     - the flow bench's rows
+   * - F8
+     - One offset sample at 85 C and 1.62 V moved integrator 1 by half a DAC step on two clocks at the
+       default trtol.
+     - medium
+     - The offset bench runs with trtol 1 (note on the offset bench's step control).
+     - make offset-drift, offset_stretch
+   * - F9
+     - At R = 256 the 8-word mean of a calibration carries several codes of noise (-2.5 codes after a
+       calibration in the logic bench, against -0.5 at R = 1024).
+     - low
+     - The datasheet recommends calibrating at R = 1024.
+     - the adc_tb calibration case at R = 1024

@@ -1,13 +1,17 @@
-export DESIGN_NAME = selftest
+export DESIGN_NAME = adc
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/selftest.sv
+export VERILOG_FILES = $(addprefix $(DESIGN_DIR)/../rtl/,arbiter.sv selftest.sv calibration.sv decimator.sv adc.sv)
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # abc reads the period in ps, while the flow would pass on the SDC's 500 (ns) as it stands
 export ABC_CLOCK_PERIOD_IN_PS = 500000
 export ABC_AREA = 1
+
+# no full and half adder cells, since the adders whose sum the design never reads (comparisons, the bits
+# that a rounding shift drops) leave their SUM pins open, and an open pin gets no parasitics
+export ADDER_MAP_FILE =
 
 # timing repair at both sign-off corners
 SKY130HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

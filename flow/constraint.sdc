@@ -1,4 +1,4 @@
-current_design selftest
+current_design adc
 
 # clock from the CLK receiver
 create_clock -name clk -period 500 [get_ports clk]
@@ -16,17 +16,27 @@ set_input_delay -clock clk -max 10 [get_ports rst_n]
 set_input_delay -clock clk -min 2 [get_ports rst_n]
 set_input_transition 0.5 [get_ports rst_n]
 
-# asynchronous test request
-# only the first synchroniser flop sees test, so a bound from the port covers that path alone
-set_input_delay -clock clk 0 [get_ports test]
-set_input_transition 0.5 [get_ports test]
-set_max_delay 10 -ignore_clock_latency -from [get_ports test]
-set_false_path -hold -from [get_ports test]
+# asynchronous test and calibration requests
+# only the first synchroniser flop sees each, so a bound from the port covers that path alone
+set_input_delay -clock clk 0 [get_ports {test cal}]
+set_input_transition 0.5 [get_ports {test cal}]
+set_max_delay 10 -ignore_clock_latency -from [get_ports {test cal}]
+set_false_path -hold -from [get_ports {test cal}]
+
+# ratio and offset register writes from the host, launched by the same CLK
+set_input_delay -clock clk -max 100 [get_ports {dec[*] offset_in[*] offset_wr}]
+set_input_delay -clock clk -min 2 [get_ports {dec[*] offset_in[*] offset_wr}]
+set_input_transition 1.0 [get_ports {dec[*] offset_in[*] offset_wr}]
 
 # outputs into the analog switch logic
 set_output_delay -clock clk -max 50 [get_ports {short done pass}]
 set_output_delay -clock clk -min 0 [get_ports {short done pass}]
 set_load 0.010 [get_ports {short done pass}]
+
+# words, flags and the offset register to the host
+set_output_delay -clock clk -max 100 [get_ports {dout[*] drdy cal_done offset_out[*]}]
+set_output_delay -clock clk -min 0 [get_ports {dout[*] drdy cal_done offset_out[*]}]
+set_load 0.010 [get_ports {dout[*] drdy cal_done offset_out[*]}]
 
 # sign-off derate
 set_timing_derate -early 0.95

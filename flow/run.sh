@@ -4,8 +4,10 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${SIGNOFF_DIR:-$root/build/flow}")
 orfs=$work/orfs
-results=$orfs/results/sky130hd/selftest/base
 config=$root/flow/config.mk
+design=$(sed -n 's/^export DESIGN_NAME = //p' "$config")
+results=$orfs/results/sky130hd/$design/base
+[ -n "$design" ] || { echo "flow: no DESIGN_NAME in $config" >&2; exit 1; }
 
 for tool in make yosys openroad sta python3; do
     command -v "$tool" >/dev/null || { echo "flow: $tool not found" >&2; exit 1; }
@@ -36,7 +38,7 @@ for corner in slow fast leakage; do
     liberty=$(orfs_make -s "print-$name" | sed -n "s/^$name: //p")
     [ -f "$liberty" ] || { echo "flow: no Liberty for the $corner corner" >&2; exit 1; }
     FLOW_LIBERTY=$liberty FLOW_NETLIST=$results/6_final.v FLOW_SPEF=$results/6_final.spef \
-        FLOW_SDC=$root/flow/constraint.sdc \
+        FLOW_SDC=$root/flow/constraint.sdc FLOW_DESIGN=$design \
         sta -no_init -no_splash -exit "$root/flow/timing.tcl" >"$work/timing_$corner.rpt" 2>&1 || {
         tail -n 20 "$work/timing_$corner.rpt" >&2
         echo "flow: OpenSTA failed at the $corner corner" >&2
@@ -44,4 +46,4 @@ for corner in slow fast leakage; do
     }
 done
 
-python3 "$root/benches/flow_figures.py" "$orfs" "$work"
+python3 "$root/benches/flow_figures.py" --design "$design" "$orfs" "$work"

@@ -1,7 +1,7 @@
 # one Liberty corner a session, so that no clock latency mixes corners
 read_liberty $::env(FLOW_LIBERTY)
 read_verilog $::env(FLOW_NETLIST)
-link_design selftest
+link_design $::env(FLOW_DESIGN)
 read_sdc $::env(FLOW_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)

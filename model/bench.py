@@ -18,6 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "model")]
 
+import decimator  # noqa: E402
 import density  # noqa: E402
 import modulator  # noqa: E402
 import noise  # noqa: E402
@@ -36,6 +37,14 @@ DC_INPUT = 0.45 * modulator.FULL_SCALE
 # the comparator bench shows a decision at 1 mV, so a bit against integrator 2's sign beyond that is wrong
 DECISION_MARGIN = 1e-3
 CELLS = ("ota", "cmfb", "bootsw", "bootref", "strongarm", "srlatch", "clockgen", "bias")
+
+# the ADC's figures through the decimator
+SNDR_RATIO = 256
+ADC_WORDS = 512
+DC_RATIO = 1024
+DC_SHARES = np.linspace(-0.9, 0.9, 41)
+DC_WORDS = 4
+NOISE_WORDS = 64
 
 
 class BenchError(Exception):
@@ -232,6 +241,7 @@ def run_model(folder):
         alone = with_effects(found, (effect,), charge=True)
         say(f"sndr_{effect}_db", sndr_of(alone, noises(found, CLOCKS, SEED, (effect,)), inputs, signal_bin)[0])
 
+    adc_figures(found, folder)
     for name, value in found["charge_figures"].items():
         say(name, value)
     say("ota_gain_min_db", min(parameters.gain_db(found["gain"], output) for output in np.linspace(-0.3, 0.3, 13)))
@@ -265,6 +275,56 @@ def agreement(transistor_bits, transistor_states, model_bits, model_states):
         raise BenchError("the model and the transistors differ at the first decision, so no state before it compares")
     difference = np.asarray(model_states[:first]) - np.asarray(transistor_states[:first])
     return first, float(np.sqrt(np.mean(difference**2)))
+
+
+def words(bits, ratio):
+    """The decimator's words at every boundary after its first three, which the filter has not yet filled.
+
+    The dec register resets to 00, so at 512 and 1024 the count starts one clock later: a run of
+    (3 + n) * R + 1 bits gives n words at every ratio.
+    """
+    code = {256: 0, 512: 1, 1024: 2}[ratio]
+    zeros = [0] * len(bits)
+    clocks = decimator.decimate([int(bit) for bit in bits], [code] * len(bits), zeros, zeros)
+    return np.array([clock.raw for clock in clocks if clock.word][decimator.SETTLING_WORDS:], dtype=float)
+
+
+def adc_figures(found, folder):
+    """The ADC's figures through the decimator, from the model of this corner with every effect.
+
+    SNDR at R = 256 over a record of 512 words at -6 dBFS, the DC transfer over 41 inputs at R = 1024 with
+    the gain error and INL against the line through its end points, and the rms noise at zero input over
+    64 words at each R. Every run has its own noise seed.
+    """
+    model = build(found, charge=True)
+    full_scale = decimator.FULL_SCALE
+
+    record = ADC_WORDS * SNDR_RATIO
+    clocks = record + decimator.SETTLING_WORDS * SNDR_RATIO
+    signal_bin = spectrum.coherent_bin(SIGNAL_FREQUENCY, record, CLOCK_RATE)
+    amplitude = modulator.FULL_SCALE * 10 ** (SIGNAL_DBFS / 20)
+    inputs = amplitude * np.sin(2 * np.pi * signal_bin * np.arange(-decimator.SETTLING_WORDS * SNDR_RATIO, record) / record)
+    bits = model.run(inputs, noises(found, clocks, SEED + 1, EFFECTS))
+    band_bin = int(BAND * ADC_WORDS * SNDR_RATIO / CLOCK_RATE)
+    say("adc_sndr_db", spectrum.sndr_db(words(bits, SNDR_RATIO), signal_bin, band_bin))
+
+    clocks = (decimator.SETTLING_WORDS + DC_WORDS) * DC_RATIO + 1
+    codes = []
+    for index, share in enumerate(DC_SHARES):
+        bits = model.run(np.full(clocks, share * modulator.FULL_SCALE), noises(found, clocks, SEED + 10 + index, EFFECTS))
+        codes.append(words(bits, DC_RATIO).mean())
+    codes = np.array(codes)
+    slope = (codes[-1] - codes[0]) / (DC_SHARES[-1] - DC_SHARES[0])
+    line = codes[0] + slope * (DC_SHARES - DC_SHARES[0])
+    say("adc_gain_error_pct", 100 * (slope / full_scale - 1))
+    say("adc_inl_codes", float(np.max(np.abs(codes - line))))
+    say("adc_offset_codes", float(np.interp(0.0, DC_SHARES, codes)))
+    np.savetxt(folder / "transfer.txt", np.column_stack([DC_SHARES, codes, codes - line]), header="share_of_full_scale code inl_code")
+
+    for ratio in decimator.SHIFTS:
+        clocks = (decimator.SETTLING_WORDS + NOISE_WORDS) * ratio + 1
+        bits = model.run(np.zeros(clocks), noises(found, clocks, SEED + 100 + ratio, EFFECTS))
+        say(f"adc_noise_codes_{ratio}", float(np.std(words(bits, ratio))))
 
 
 def run_mod_dc(folder):

@@ -1,4 +1,4 @@
-"""Icarus runs of the self-test controller's testbench and reset test."""
+"""Icarus runs of the ADC logic's testbenches and reset tests."""
 
 import argparse
 import os
@@ -8,13 +8,20 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "rtl" / "selftest.sv"
+RTL = ROOT / "rtl"
+CASES = ROOT / "tests" / "cases"
 
-# each figure's testbench, and the word that starts its line for each mismatch
-BENCHES = {
-    "failures": ("selftest_tb", "failure"),
-    "reset_unknowns": ("selftest_reset_tb", "unknown"),
-}
+# every module of the top, in the order that they are compiled
+MODULES = ("arbiter", "selftest", "calibration", "decimator", "adc")
+
+# each testbench, the figure that it adds to, and the word that starts its line for each mismatch
+BENCHES = (
+    ("selftest_tb", "failures", "failure"),
+    ("decimator_tb", "failures", "failure"),
+    ("adc_tb", "failures", "failure"),
+    ("selftest_reset_tb", "reset_unknowns", "unknown"),
+    ("adc_reset_tb", "reset_unknowns", "unknown"),
+)
 
 SHOWN_LINES = 20
 
@@ -43,30 +50,35 @@ def run(command, log):
     log.write_text(text)
     if done.returncode != 0:
         raise LogicError(f"{Path(command[0]).name} exited with {done.returncode}, see {log}")
-    # Icarus prints sorry for a construct that it compiles without simulating it as written
-    if problem := re.search(r"(?im)^.*\b(sorry|error)\b.*$", text):
+    # Icarus prints sorry for a construct that it compiles without simulating it as written,
+    # and only a warning for a memory file that it cannot open
+    if problem := re.search(r"(?im)^.*\b(sorry|error|warning)\b.*$", text):
         raise LogicError(f"{problem[0].strip()} (see {log})")
     return text
 
 
-def simulate(design, bench, folder):
+def simulate(rtl, bench, folder):
+    sources = [rtl / f"{module}.sv" for module in MODULES] + [RTL / f"{bench}.sv"]
+    for source in sources:
+        if not source.is_file():
+            raise LogicError(f"no {source}")
     program = folder / f"{bench}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(program), str(design),
-         str(ROOT / "rtl" / f"{bench}.sv")], folder / f"{bench}.compile.log")
-    return run(["vvp", "-n", str(program)], folder / f"{bench}.log")
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench, "-o", str(program), *map(str, sources)],
+        folder / f"{bench}.compile.log")
+    return run(["vvp", "-n", str(program), f"+cases={CASES}"], folder / f"{bench}.log")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="self-test controller in Icarus")
-    parser.add_argument("--design", type=Path, default=DESIGN)
+    parser = argparse.ArgumentParser(description="the ADC's logic in Icarus")
+    parser.add_argument("--rtl", type=Path, default=RTL, help="folder of the modules under test")
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
 
     figures = {}
-    for name, (bench, marker) in BENCHES.items():
-        text = simulate(args.design, bench, folder)
-        figures[name] = figure(text, name, marker)
+    for bench, name, marker in BENCHES:
+        text = simulate(args.rtl, bench, folder)
+        figures[name] = figures.get(name, 0) + figure(text, name, marker)
         for line in re.findall(rf"(?m)^{marker}: .*$", text)[:SHOWN_LINES]:
             print(f"{bench}: {line}")
     for name, count in figures.items():

@@ -8,7 +8,7 @@ module selftest #(
 ) (
     input  logic clk,
     input  logic rst_n,      // clockgen's rstn: asserted by PD at once, released after its synchroniser
-    input  logic test,       // asynchronous request
+    input  logic start,      // accepted request from the arbiter, one clock wide
     input  logic bitstream,  // modulator bit, settled well before the next clk rise
     output logic short,      // input switches to VCM
     output logic done,
@@ -23,26 +23,8 @@ module selftest #(
   } state_t;
 
   state_t state;
-  logic test_meta, test_sync, test_last;
   logic [$clog2(COUNT_CLOCKS)-1:0] clocks;
   logic [$clog2(COUNT_CLOCKS+1)-1:0] ones;
-  logic request;
-
-  // test synchroniser and edge detector
-  // every stage resets to 1, so a test held high through reset starts nothing
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      test_meta <= 1'b1;
-      test_sync <= 1'b1;
-      test_last <= 1'b1;
-    end else begin
-      test_meta <= test;
-      test_sync <= test_meta;
-      test_last <= test_sync;
-    end
-  end
-
-  assign request = test_sync && !test_last;
 
   // sequence
   always_ff @(posedge clk or negedge rst_n) begin
@@ -56,7 +38,7 @@ module selftest #(
     end else begin
       case (state)
         IDLE, FINISHED: begin
-          if (request) begin
+          if (start) begin
             state <= SETTLE;
             clocks <= '0;
             ones <= '0;

@@ -7,14 +7,22 @@ module selftest_reset_tb;
   logic short, done, pass;
   int unknowns = 0;
 
-  selftest dut (
+  adc dut (
       .clk(clk),
       .rst_n(rst_n),
-      .test(test),
       .bitstream(bitstream),
+      .test(test),
+      .cal(1'b0),
+      .dec(2'b00),
+      .offset_in(24'd0),
+      .offset_wr(1'b0),
       .short(short),
       .done(done),
-      .pass(pass)
+      .pass(pass),
+      .cal_done(),
+      .dout(),
+      .drdy(),
+      .offset_out()
   );
 
   task automatic check(string when);

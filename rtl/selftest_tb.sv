@@ -19,14 +19,22 @@ module selftest_tb;
   logic bitstream;
   logic short, done, pass;
 
-  selftest dut (
+  adc dut (
       .clk(clk),
       .rst_n(rst_n),
-      .test(test),
       .bitstream(bitstream),
+      .test(test),
+      .cal(1'b0),
+      .dec(2'b00),
+      .offset_in(24'd0),
+      .offset_wr(1'b0),
       .short(short),
       .done(done),
-      .pass(pass)
+      .pass(pass),
+      .cal_done(),
+      .dout(),
+      .drdy(),
+      .offset_out()
   );
 
   always #(PERIOD / 2) clk = ~clk;

@@ -11,7 +11,7 @@ from flow_figures import FlowReportError, antenna_violations, route_violations, 
 ROOT = Path(__file__).resolve().parents[1]
 # logs and reports of the flow's own runs, with the run folder in each path cut to build/flow
 CASES = ROOT / "tests" / "cases" / "flow"
-RUN = Path("sky130hd/selftest/base")
+RUN = Path("sky130hd/adc/base")
 
 
 def case(name):

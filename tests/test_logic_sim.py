@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -38,20 +39,37 @@ def test_bad_output_fails(name):
         logic_sim.figure(read(name), "failures", "failure")
 
 
-def run_design(design, folder):
-    return subprocess.run([sys.executable, str(SCRIPT), "--design", str(design)], capture_output=True, text=True,
+MODULES = ("arbiter", "selftest", "calibration", "decimator", "adc")
+
+
+def run_design(rtl, folder):
+    return subprocess.run([sys.executable, str(SCRIPT), "--rtl", str(rtl)], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(folder)})
 
 
+def copy_design(folder):
+    folder.mkdir()
+    for module in MODULES:
+        shutil.copy(ROOT / "rtl" / f"{module}.sv", folder)
+    return folder
+
+
 def test_broken_design_fails(tmp_path):
-    design = tmp_path / "selftest.sv"
-    design.write_text("module selftest (input logic clk\n")
-    run = run_design(design, tmp_path)
+    rtl = copy_design(tmp_path / "rtl")
+    (rtl / "calibration.sv").write_text("module calibration (input logic clk\n")
+    run = run_design(rtl, tmp_path)
     assert run.returncode != 0
     assert " = " not in run.stdout
 
 
-def test_missing_design_fails(tmp_path):
-    run = run_design(tmp_path / "absent.sv", tmp_path)
+def test_missing_module_fails(tmp_path):
+    rtl = copy_design(tmp_path / "rtl")
+    (rtl / "arbiter.sv").unlink()
+    run = run_design(rtl, tmp_path)
     assert run.returncode != 0
     assert " = " not in run.stdout
+
+
+def test_recorded_bitstream_is_current(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_logic_cases.py"), "--out", str(tmp_path)], check=True)
+    assert (tmp_path / "logic_offset_bits.txt").read_text() == read("offset_bits")

@@ -229,3 +229,12 @@ def test_reset_bit_decides_the_tie_at_reset():
     bits, _ = model.trace(np.full(16, 0.1234), reset_bit=0)
     assert bits[0] == 0
     assert list(bits) != list(model.trace(np.full(16, 0.1234))[0])
+
+
+def test_words_skip_the_filling_words_and_scale_to_full_scale():
+    import bench
+
+    assert list(bench.words(np.ones(5 * 256 + 1, dtype=int), 256)) == [2**23, 2**23]
+    assert list(bench.words(np.zeros(6 * 1024 + 1, dtype=int), 1024)) == [-(2**23)] * 3
+    half = np.tile([1, 0], 5 * 512 // 2 + 1)
+    assert list(bench.words(half, 512)) == [0, 0]

@@ -1,10 +1,23 @@
 azuregauge
 ==========
 
-azuregauge is a second-order, single-bit, switched-capacitor delta-sigma modulator on SKY130 for a
-power-management chip. It converts divided rail and battery voltages in a 1 kHz band, clocked at 2 MHz
-(oversampling ratio 1000), with a differential full scale of ±0.6 V. It is powered down between
-readings and wakes within a few microseconds. Supply is 1.62 to 1.98 V and temperature −40 to 85 °C.
+azuregauge is an ADC on SKY130 for a power-management chip: a second-order, single-bit,
+switched-capacitor delta-sigma modulator, a sinc3 decimator and an offset calibration. It converts
+divided rail and battery voltages in a 1 kHz band, clocked at 2 MHz (oversampling ratio 1000), with a
+differential full scale of ±0.6 V, and gives both the bitstream (BIT) and signed 24-bit words (DOUT,
+strobed by DRDY) at 7.8, 3.9 or 1.95 kS/s. Full scale is ±2^23 codes at every rate. It is powered down
+between readings and wakes within a few microseconds, and the logic's supply may be switched off while
+it sleeps. Supply is 1.62 to 1.98 V and temperature −40 to 85 °C.
+
+```
+            analog, VDDA                                    logic, VDDD (rtl/adc.sv)
+ VINP/VINN ──► SC modulator ──── BIT ──┬──────────────────► sinc3 decimator, R = 256, 512, 1024 (DEC) ──► − offset ──► DOUT, DRDY
+                  ▲                    │                           │ words                              ▲
+                  └── SHORT ◄──────────┼──── arbiter ◄── TEST, CAL │                                    │
+                                       │       ├──► self-test ──► DONE, PASS                             │
+                                       │       └──► calibration: mean of 8 words ──► offset register ◄──► OFFSET_IN, OFFSET_WR, OFFSET_OUT
+                                       └─► BIT (port)                                    CAL_DONE
+```
 
 Every analog block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, cap_mim_m3_1 and
 res_high_po, sized in Python from gm/ID and delay tables that ngspice sweeps make. The OTA of both
@@ -96,19 +109,26 @@ Ports
 | port | direction | description |
 |---|---|---|
 | VDDA, VSSA | supply | analog supply 1.62 to 1.98 V, ground |
-| VDDD | supply | self-test logic supply, equal to VDDA while the logic runs; may be switched off while PD is high |
+| VDDD | supply | logic supply (self-test, decimator, calibration), equal to VDDA while the logic runs; may be switched off while PD is high |
 | VINP, VINN | input | differential input, common mode 0.9 V, ±0.6 V differential full scale; beyond full scale, or with the common mode away from 0.9 V, a plate moves away from its reference, where no limiter acts |
 | VREFP, VREFN | input | references, 1.2 V and 0.6 V; while the modulator runs, about a quarter of the OTA's top-source current (2 to 6 µA) flows out of VREFP and into VREFN to bias the DAC's current limiters |
 | VCM | input | 0.9 V, output common mode of both integrators |
 | CLK | input | 2 MHz, 50 % duty |
 | PD | input | power-down, high is off, asynchronous |
-| TEST | input | self-test request, asynchronous, acted on at its rising edge |
+| TEST | input | self-test request, asynchronous, acted on at its rising edge; must rise after RSTN is high |
+| CAL | input | offset calibration request, asynchronous, acted on at its rising edge; must rise after RSTN is high |
+| DEC[1:0] | input | decimation ratio R: 00 for 256, 01 for 512, 10 or 11 for 1024; synchronous to CLK |
+| OFFSET_IN[23:0], OFFSET_WR | input | host write of the offset register (signed), taken at a rising CLK edge while OFFSET_WR is high |
 | BIT | output | bitstream, valid from the rise of p1 plus the comparator delay |
 | RSTN | output | low in power-down and through the wake hold; resets the self-test controller, also while VDDD returns |
 | DONE | output | self-test finished, held until the next request or PD |
 | PASS | output | self-test count of ones within 128 ± 12, valid while DONE is high |
+| CAL_DONE | output | calibration finished and offset register loaded; falls when a calibration is accepted |
+| DOUT[23:0] | output | signed word, offset removed, ±2^23 for ±0.6 V, saturating at 2^23 − 1 and −2^23; changes only with DRDY |
+| DRDY | output | one CLK period high in the clock in which DOUT holds a new word |
+| OFFSET_OUT[23:0] | output | the offset register, cleared by reset |
 
-SHORT runs from the self-test controller to the modulator's input switches, and joins the first
+SHORT runs from the logic (self-test or calibration) to the modulator's input switches, and joins the first
 sampling capacitors' input plates to VCM in place of the input. The modulator's netlist keeps it as a
 port, so a test system can also drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
@@ -170,12 +190,50 @@ sampling and join switches while the plates float in the non-overlap gaps.
 Self-test
 ---------
 
-The controller (rtl/selftest.sv) is held in reset while RSTN is low. TEST passes two flops that reset
-to 1 before its edge detector, so that a request close to a CLK edge is never lost and a TEST held high
-through reset starts nothing. On a rising TEST the controller asserts SHORT, waits 32 clocks, counts the
-ones of the next 256 bits, then raises DONE as SHORT falls, and sets PASS when the count lies within
-116 to 140. BIT is sampled at the rising edge of CLK, which takes the previous clock's decision. A
-request during a test is ignored, and a new one after DONE starts again.
+The logic (rtl/adc.sv) is held in reset while RSTN is low. TEST and CAL each pass two flops that reset
+to 1 before their edge detectors (rtl/arbiter.sv), so that a request close to a CLK edge is never lost
+and a request held high through reset starts nothing. One arbiter starts one sequence at a time, with
+TEST before CAL when both rise at the same edge, and a request that arrives while SHORT is high is
+dropped: it raises neither DONE nor CAL_DONE. On an accepted TEST the controller (rtl/selftest.sv)
+asserts SHORT, waits 32 clocks, counts the ones of the next 256 bits, then raises DONE as SHORT falls,
+and sets PASS when the count lies within 116 to 140. BIT is sampled at the rising edge of CLK, which
+takes the previous clock's decision. A new request after DONE starts again.
+
+Decimator and calibration
+-------------------------
+
+The decimator (rtl/decimator.sv) is a sinc3 filter: three integrators at the clock and three
+differentiators at the word rate, on 31-bit unsigned modular arithmetic that holds every R exactly.
+Mid-scale is subtracted after the last differentiator, the word is scaled to ±2^23 (rounded, at R = 512
+and 1024), the offset register is subtracted on 26 bits and the result saturates to 24 bits.
+model/decimator.py is the same filter in Python, and the logic bench checks the RTL against it word
+for word and strobe for strobe.
+
+| DEC | R | word rate | −3 dB | droop at 1 kHz | first null | use |
+|---|---|---|---|---|---|---|
+| 00 | 256 | 7812.5 S/s | 2043 Hz | −0.71 dB | 7812.5 Hz | the 1 kHz band |
+| 01 | 512 | 3906.25 S/s | 1021 Hz | −2.87 dB | 3906.25 Hz | readings to a few hundred hertz |
+| 10, 11 | 1024 | 1953.1 S/s | 511 Hz | beyond its 977 Hz Nyquist frequency | 1953.1 Hz | DC readings |
+
+DRDY is held back for the first three words after reset, after a change of DEC, and after either edge
+of SHORT, and for every word while SHORT is high, because those words hold a partly filled filter, the
+shorted input, or both. The DEC register resets to 00, so a DEC other than 00 restarts the count at the
+first clock after reset.
+
+On an accepted CAL the calibration (rtl/calibration.sv) asserts SHORT, lets three words pass, averages
+the next 8 words before the offset is subtracted (their sum plus 4, shifted right by 3), stores the
+mean in the offset register, releases SHORT and raises CAL_DONE. A change of DEC during a calibration
+restarts its count of words, and PD aborts it. From CAL to CAL_DONE it takes 10R + 4 to 11R + 3
+clocks: at most 1.41 ms at R = 256, 2.82 ms at 512 and 5.63 ms at 1024. At R = 256 the 8-word mean
+carries several codes of noise, so a calibration at R = 1024 leaves the best zero (within a code of
+zero in the logic bench).
+
+The offset register is the host's too. It reads on OFFSET_OUT and is written through OFFSET_IN with
+OFFSET_WR, and a calibration that ends in the same clock as a write wins. Reset clears it. A host can
+therefore keep the register while VDDD is off in power-down and write it back after the wake instead of
+calibrating again, or make a system calibration: apply zero at its own input pins, read the mean of
+words with the register at zero, and write that mean. What calibration leaves is the offset's drift
+with temperature and supply (the offset drift document).
 
 Layout
 ------
@@ -229,7 +287,7 @@ Layout of the project
 | benches/ | ngspice decks and the Python measurements that read their tables |
 | sizing/ | gm/ID and delay tables, and the sizing scripts |
 | model/ | the ideal loop, the model's difference equations, its noise sequences, spectrum and parameter readers, and the command of the model, mod_dc and noise benches |
-| rtl/ | the self-test controller, its self-checking testbench and reset test, and their Icarus runner |
+| rtl/ | the logic's top (adc), its arbiter, self-test controller, calibration and sinc3 decimator, their self-checking testbenches and reset tests, and their Icarus runner |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script, sign-off timing, and the layout plot's generator |
 | layout/ | the OTA's gdstk script with its LOD marker file, the LOD check, the Magic extraction script and the script that gives the extraction's merged devices their mult, and the layout plot's generator |
 | signoff/ | the sign-off configurations (the models one and the drawn OTA's), the locked limits, the pending list, and the configurations of the crossings and of the self-test on transistors, both outside CI |
