@@ -193,8 +193,13 @@ clock wins. Reset clears it. A host can use it in three ways:
 - make a system calibration: apply zero at its own input pins, write zero to the register, read the
   mean of some words, and write that mean, which then removes the offset of the whole input path.
 
-What a calibration leaves is the offset's drift with temperature and supply (see the offset drift
-document).
+What a calibration leaves is the offset's drift with temperature and supply. ``make offset-drift``
+runs the offset bench for ten mismatch samples at 27 C and 1.8 V and at -40 C and 85 C, each at 1.62 V
+and 1.98 V (tt process, nominal passives). The largest residual after a calibration at 27 C and 1.8 V
+was -86 uV (-1205 codes), and the worst coefficients 1.02 uV/C toward -40 C, 0.39 uV/C toward 85 C and
+100 uV/V of supply (the offset drift document, run on the sources of commit 449ce92). To keep the
+residual within the 12 uV in-band noise target, calibrate again after a temperature change of more
+than 11 C or a supply change of more than 120 mV, or 5 C and 60 mV together.
 
 Characteristics
 ---------------
@@ -217,7 +222,8 @@ the lowest SNDR (85.7 dB), OTA flicker noise alone leaves 89.8 dB, OTA thermal n
 127.2 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run).
 
 The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim)
-raised PASS at tt with 128 ones counted, on commit 48ce7b4.
+raised PASS at tt with 128 ones counted, on commit 48ce7b4. The controller has since taken its
+request from the arbiter; the co-simulation deck follows it, but it was not run again.
 
 Curves
 ------

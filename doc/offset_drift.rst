@@ -45,147 +45,134 @@ Residuals in uV, coefficients in uV/C and uV/V.
      - sc_cold
      - sc_hot
    * - 1
-     - -2.36674
+     - -2.36386
      - 61.5
      - 43.9
-     - 6.3
-     - -20.1
+     - 4.1
+     - -22.1
      - -0.79
-     - -0.12
-     - -48.9
-     - -73.4
+     - -0.16
+     - -48.92
+     - -72.78
    * - 2
-     - -0.05196
-     - -68.2
-     - -40.3
-     - -8.9
-     - 30.4
-     - 0.81
-     - 0.19
-     - 77.4
-     - 109.3
-   * - 3
-     - 0.19550
-     - -6.3
+     - -0.04485
+     - -63.8
+     - -35.9
      - -12.2
-     - 11.9
-     - -11.7
-     - 0.14
-     - 0.00
-     - -16.3
-     - -65.5
-   * - 4
-     - 0.59818
-     - -69.9
-     - -39.9
-     - 2.0
-     - 30.5
-     - 0.82
-     - 0.28
-     - 83.4
-     - 79.2
-   * - 5
-     - -0.79518
-     - -73.3
-     - -66.3
-     - -6.8
-     - -7.4
-     - 1.04
-     - -0.12
-     - 19.5
-     - -1.8
-   * - 6
-     - -0.55079
-     - 0.1
-     - -21.0
-     - 23.6
-     - 18.3
-     - 0.16
-     - 0.36
-     - -58.7
-     - -14.5
-   * - 7
-     - -1.12713
-     - -28.2
-     - -20.5
-     - no value
-     - 10.7
-     - 
-     - 
-     - 
-     - 
-   * - 8
-     - 0.10078
-     - -86.6
-     - -46.3
-     - -5.2
-     - 28.7
-     - 0.99
-     - 0.20
-     - 111.7
-     - 94.2
-   * - 9
-     - -1.13029
-     - -43.7
-     - -44.3
-     - 17.6
-     - 28.8
-     - 0.66
-     - 0.40
-     - -1.6
-     - 31.2
-   * - 10
-     - 0.75545
-     - 4.6
-     - -18.5
-     - 10.4
-     - 12.6
+     - 23.7
+     - 0.74
      - 0.10
+     - 77.34
+     - 99.89
+   * - 3
+     - 0.19951
+     - -8.5
+     - -31.9
+     - 4.2
+     - -10.4
+     - 0.30
+     - -0.05
+     - -64.87
+     - -40.48
+   * - 4
+     - 0.59679
+     - -60.9
+     - -29.8
+     - -0.7
+     - 24.8
+     - 0.68
+     - 0.21
+     - 86.44
+     - 70.76
+   * - 5
+     - -0.80712
+     - -47.9
+     - -57.0
+     - -1.1
+     - -3.6
+     - 0.78
+     - -0.04
+     - -25.45
+     - -7.01
+   * - 6
+     - -0.55130
+     - 1.2
+     - -7.7
+     - 27.8
+     - 17.6
+     - 0.05
+     - 0.39
+     - -24.75
+     - -28.54
+   * - 7
+     - -1.12827
+     - -27.3
+     - -20.7
+     - 5.1
+     - 12.3
+     - 0.36
+     - 0.15
+     - 18.36
+     - 19.97
+   * - 8
+     - 0.09997
+     - -86.2
+     - -50.8
+     - -4.3
+     - 31.1
+     - 1.02
+     - 0.23
+     - 98.09
+     - 98.34
+   * - 9
+     - -1.12292
+     - -54.7
+     - -41.8
+     - 7.0
+     - 23.3
+     - 0.72
+     - 0.26
+     - 35.94
+     - 45.36
+   * - 10
+     - 0.76110
+     - -8.8
+     - -13.9
+     - 11.7
+     - 11.4
+     - 0.17
      - 0.20
-     - -64.1
-     - 6.3
-   * - worst
-     - 
-     - -86.6
-     - -66.3
-     - 23.6
-     - 30.5
-     - 1.04
-     - 0.40
-     - 111.7
-     - 109.3
+     - -14.01
+     - -0.83
 
-The largest residual is -0.0866 mV (sample 8 at -40 C and 1.62 V), which is -1210 codes of the ADC
+The largest residual is -0.0862 mV (sample 8 at -40 C and 1.62 V), which is -1205 codes of the ADC
 (full scale +-0.6 V is +-2^23 codes, 13,981 codes a millivolt). The drift is larger toward the cold
-end, where the worst temperature coefficient is about 1 uV/C against 0.4 uV/C toward 85 C.
+end: the worst temperature coefficient is 1.02 uV/C toward -40 C against 0.39 uV/C toward 85 C, and the
+worst supply coefficients are 98.1 uV/V at -40 C and 99.9 uV/V at 85 C.
 
-Sample 7 gave no value at 85 C and 1.62 V. The bench stopped with "integrator 1 left its drift line by
-0.0350721 V: the bit pattern broke". A rerun of that deck with more nodes saved shows integrator 1
-moving about half a DAC step (75 mV and 79 mV in place of 150 mV) on the first clock after release and
-on the second clock of the first pair of zeros, each time after a short kick the wrong way at the start
-of phase 2. The bits themselves were right. The cause is not found yet, so the run stands as a failure
-of the target, and the sample's coefficients are left out of the worst values above.
+The offset bench runs with trtol 1. At the default of 7 an earlier run of this target gave no value for
+sample 7 at 85 C and 1.62 V, where integrator 1 moved by half a DAC step on two clocks (note on the
+offset bench's step control); with trtol 1 every run gives a value.
 
-The figures in the table repeat to within about 4 uV only. The same ten samples at tt in the sign-off run
-kept in build/signoff/azuregauge differ from this tree's by up to 4.2 uV (sample 6), and their decks differ only in the
-order in which the extraction lists the OTA's capacitors. Supply coefficients below about 12 uV/V
-are therefore not resolved.
+The figures repeat to within a few microvolts only. An earlier run of the same samples differed by up
+to 4.2 uV at tt where the two extractions listed the OTA's capacitors in another order, so supply
+coefficients below about 12 uV/V are not resolved.
 
 When to calibrate again
 -----------------------
 
-The residual after a calibration grows by at most 1.04 uV/C with temperature and 112 uV/V with supply
-(the worst of the nine complete samples). To keep the residual within the converter's in-band noise
-target of 12 uV rms, calibrate again when 1.04 uV/C times the temperature change plus 112 uV/V times the
-supply change exceeds 12 uV. Alone, that is a temperature change of more than 10 C or a supply change of
-more than 100 mV, and 5 C with 50 mV where both move.
+The residual after a calibration grows by at most 1.02 uV/C with temperature and 100 uV/V with supply
+(the worst of the ten samples). To keep the residual within the converter's in-band noise target of
+12 uV rms, calibrate again when 1.02 uV/C times the temperature change plus 100 uV/V times the supply
+change exceeds 12 uV. Alone, that is a temperature change of more than 11 C or a supply change of more
+than 120 mV, and 5 C with 60 mV where both move.
 
 Run
 ---
 
-The table comes from one run of ``make offset-drift`` after ``make extract``, in the run folder
-build/runs/drift/. It calls ``signoff sim signoff/azuregauge.toml offset --corner tt --samples 10 -j 3``
-(build/runs/drift/plain), then ``signoff sim signoff/drift/drift.toml offset --corner
+The table comes from one run of ``make offset-drift`` on the sources of commit 449ce92, in the run
+folder build/runs/drift/. It calls ``signoff sim signoff/azuregauge.toml offset --corner tt --samples
+10 -j 3`` (build/runs/drift/plain), then ``signoff sim signoff/drift/drift.toml offset --corner
 tt,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high --samples 10 -j 3`` (build/runs/drift/corners),
 and then ``python3 benches/drift.py build/runs/drift/corners build/runs/drift/plain 10``, which printed
-the table and exited 1 for the missing run of sample 7.
+the table, found every reference equal to the plain run's, and exited 0.

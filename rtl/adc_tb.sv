@@ -62,26 +62,17 @@ module adc_tb;
     return value > HIGHEST ? HIGHEST : value < LOWEST ? LOWEST : value;
   endfunction
 
-  // behavioural modulator, the ideal loop with its offset at the input while SHORT is high
-  real input_level = 0.25;
-  real input_offset = 0.0;
-  real y1 = 0.0, y2 = 0.0;
-  logic model_bit = 1'b0;
+  // behavioural modulator
+  logic model_bit;
 
-  always @(posedge clk) begin : loop
-    real u, v;
-    logic decision;
-    if (rst_n !== 1'b1) begin
-      y1 = 0.0;
-      y2 = 0.0;
-    end
-    decision = y2 >= 0.0;
-    v = decision ? 1.0 : -1.0;
-    u = short ? input_offset : input_level;
-    y2 = y2 + 0.5 * y1 - 0.25 * v;
-    y1 = y1 + 0.25 * u - 0.25 * v;
-    model_bit <= #(BIT_DELAY) decision;
-  end
+  loop_model #(.BIT_DELAY(BIT_DELAY)) loop (
+      .clk(clk),
+      .rst_n(rst_n),
+      .short(short),
+      .bitstream(model_bit)
+  );
+
+  initial loop.input_level = 0.25;
 
   // recorded bitstream, played whatever SHORT does, since it stands for a zero input with the offset
   logic [63:0] recorded[RECORDED_LINES];
@@ -339,7 +330,7 @@ module adc_tb;
     // a second calibration, so that CAL_DONE falls when it is accepted
     case_name = "calibration after another";
     set_dec(2'b00);
-    input_offset = 0.01;
+    loop.input_offset = 0.01;
     wait_clocks(20);
     calibrate(17.0, clocks);
     kept = offset_out;
@@ -409,7 +400,7 @@ module adc_tb;
 
     // TEST during a calibration
     case_name = "TEST during a calibration";
-    input_offset = -0.02;
+    loop.input_offset = -0.02;
     pulse_cal(222.0);
     wait_clocks(4 * 256);
     if (dut.cal_short !== 1'b1) fail("no calibration runs");
@@ -423,7 +414,7 @@ module adc_tb;
     while (cal_done !== 1'b1 && dut.cal_short === 1'b1) @(negedge clk);
     if (done !== 1'b1 || pass !== 1'b1) fail("the flags of the last self-test changed");
     expect_quiet(12 * 256, 1'b1, 1'b1);
-    input_offset = 0.0;
+    loop.input_offset = 0.0;
 
     // DEC changed in the middle of the averaged words, on the recorded offset
     case_name = "DEC change during a calibration";
@@ -449,14 +440,14 @@ module adc_tb;
 
     // host writes while words are converted, one of them past the negative end of the sum
     case_name = "offset written during conversion";
-    input_level = 0.25;
+    loop.input_level = 0.25;
     wait_clocks(6 * 256);
     write_offset(12345);
     mean_of_words(2, mean);
     write_offset(-8388608);
     mean_of_words(2, mean);
     if (mean != HIGHEST) fail($sformatf("DOUT is %0.1f for a quarter of full scale less the lowest offset", mean));
-    input_level = -0.25;
+    loop.input_level = -0.25;
     wait_clocks(4 * 256);
     write_offset(8388607);
     mean_of_words(6, mean);

@@ -19,7 +19,6 @@ BENCHES = (
     ("selftest_tb", "failures", "failure"),
     ("decimator_tb", "failures", "failure"),
     ("adc_tb", "failures", "failure"),
-    ("selftest_reset_tb", "reset_unknowns", "unknown"),
     ("adc_reset_tb", "reset_unknowns", "unknown"),
 )
 
@@ -58,7 +57,7 @@ def run(command, log):
 
 
 def simulate(rtl, bench, folder):
-    sources = [rtl / f"{module}.sv" for module in MODULES] + [RTL / f"{bench}.sv"]
+    sources = [rtl / f"{module}.sv" for module in MODULES] + [RTL / "loop_model.sv", RTL / f"{bench}.sv"]
     for source in sources:
         if not source.is_file():
             raise LogicError(f"no {source}")

@@ -48,26 +48,17 @@ module selftest_tb;
     $display("failure: %0.3f us, %s: %s", $realtime / 1000.0, case_name, what);
   endfunction
 
-  // behavioural modulator, the ideal loop with the residual offset at its input while SHORT is high
-  real input_level = 0.45;
-  real offset = 0.0;
-  real y1 = 0.0, y2 = 0.0;
-  logic model_bit = 1'b0;
+  // behavioural modulator
+  logic model_bit;
 
-  always @(posedge clk) begin : loop
-    real u, v;
-    logic decision;
-    if (rst_n !== 1'b1) begin
-      y1 = 0.0;
-      y2 = 0.0;
-    end
-    decision = y2 >= 0.0;
-    v = decision ? 1.0 : -1.0;
-    u = short ? offset : input_level;
-    y2 = y2 + 0.5 * y1 - 0.25 * v;
-    y1 = y1 + 0.25 * u - 0.25 * v;
-    model_bit <= #(BIT_DELAY) decision;
-  end
+  loop_model #(.BIT_DELAY(BIT_DELAY)) loop (
+      .clk(clk),
+      .rst_n(rst_n),
+      .short(short),
+      .bitstream(model_bit)
+  );
+
+  initial loop.input_level = 0.45;
 
   // pattern source, indexed by clocks since SHORT rose
   logic pattern[PATTERN_LENGTH];
@@ -257,13 +248,13 @@ module selftest_tb;
     end
 
     // offsets of the behavioural modulator
-    offset = 0.05;
+    loop.input_offset = 0.05;
     run_test("offset 0.05 of full scale", 211.0, 1);
-    offset = 0.15;
+    loop.input_offset = 0.15;
     run_test("offset 0.15 of full scale", 211.0, 0);
-    offset = -0.15;
+    loop.input_offset = -0.15;
     run_test("offset -0.15 of full scale", 211.0, 0);
-    offset = 0.0;
+    loop.input_offset = 0.0;
 
     // counts at the window's bounds, pass and fail alternating
     foreach (ones_cases[i]) run_pattern(ones_cases[i], 1'b1);

@@ -93,7 +93,9 @@ extraction's (the document on the mismatch of the extracted OTA).
 
 The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim) raised
 PASS at tt with 128 ones counted and DONE after 288 clocks of SHORT, in 881 s of transient analysis on one
-thread, in the clean clone of commit 48ce7b4 after its CI run (no other run beside it).
+thread, in the clean clone of commit 48ce7b4 after its CI run (no other run beside it). The controller
+has since taken its request from the arbiter; the co-simulation deck follows it, but it was not run
+again.
 
 In the same CI run each 256-clock run took 861 to 959 s of transient analysis on one thread (mod_dc at
 four corners and mod_dc_neg), against a budget of 8 minutes that stays open in signoff/pending: the
@@ -287,7 +289,7 @@ Layout of the project
 | benches/ | ngspice decks and the Python measurements that read their tables |
 | sizing/ | gm/ID and delay tables, and the sizing scripts |
 | model/ | the ideal loop, the model's difference equations, its noise sequences, spectrum and parameter readers, and the command of the model, mod_dc and noise benches |
-| rtl/ | the logic's top (adc), its arbiter, self-test controller, calibration and sinc3 decimator, their self-checking testbenches and reset tests, and their Icarus runner |
+| rtl/ | the logic's top (adc), its arbiter, self-test controller, calibration and sinc3 decimator, the testbenches' ideal loop, their self-checking testbenches and the reset test, and their Icarus runner |
 | flow/ | the stock OpenROAD flow's configuration, constraints and run script, sign-off timing, and the layout plot's generator |
 | layout/ | the OTA's gdstk script with its LOD marker file, the LOD check, the Magic extraction script and the script that gives the extraction's merged devices their mult, and the layout plot's generator |
 | signoff/ | the sign-off configurations (the models one and the drawn OTA's), the locked limits, the pending list, and the configurations of the crossings and of the self-test on transistors, both outside CI |
