@@ -82,7 +82,7 @@ SHORT runs from the controller to the modulator inside the block. It is also the
 port, so a test system can drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
 that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
-commit ae4aa34).
+commit 64f81eb).
 
 Operation
 ---------
@@ -107,19 +107,20 @@ released together and RSTN rises. The first 256 bits after the release are the o
 density rows count.
 
 VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
-power-down current. The routed controller leaks 1.98 µW at ff_100C_1v95, the kit's fast Liberty nearest
-above 85 °C and so pessimistic for 85 °C (clean-clone CI run of commit ae4aa34), against 1.2 nW at
-ff_n40C_1v95 (clean-clone CI run of commit 48ce7b4). SHORT is the only input of the analog part that comes from the VDDD
-domain, and the clock generator's pull-down holds it. CLK and PD come from outside the block, and RSTN
+power-down current. The routed logic (self-test, decimator and calibration, 341 flip-flops) leaks
+36.6 µW at ff_100C_1v95, the kit's fast Liberty nearest above 85 °C and so pessimistic for 85 °C
+(clean-clone CI run of commit 64f81eb), against the analog's 0.31 µA (0.61 µW at 1.98 V) at ff_hot. SHORT
+is the only input of the analog part that comes from the VDDD domain, and the clock generator's pull-down holds it. CLK and PD come from outside the block, and RSTN
 and BIT drive only gates of the logic. VDDD must be back within its range before PD falls. RSTN then
-holds the controller in reset while its flops power up, and rises 2.0 to 2.5 µs after PD falls. DONE
-and PASS are not driven while VDDD is off, so a result must be read before VDDD is switched off.
+holds the logic in reset while its flops power up, and rises 2.0 to 2.5 µs after PD falls. DONE, PASS,
+CAL_DONE, DOUT, DRDY and OFFSET_OUT are not driven while VDDD is off, so a result must be read, and the
+offset register saved, before VDDD is switched off.
 
-The vddd_off testbench runs the whole modulator with SHORT, BIT and RSTN wired to the kit's
-sky130_fd_sc_hd__dfrtp_1 and dfstp_1 cells on VDDD, and switches VDDD to 0 V and back while PD is high
+The vddd_off testbench runs the whole modulator with SHORT, BIT and RSTN wired to the kit's cells on
+VDDD (SHORT from an or2_1 of two dfrtp_1 flops, as in the logic's top), and switches VDDD to 0 V and back while PD is high
 and CLK runs, with 10 nA pushed into SHORT while VDDD is off. At the four locked corners (clean-clone
-CI run of commit ae4aa34) the analog power-down current with VDDD at 0 V stayed within 0.09 % of its
-value with VDDD on (0.310 µA at ff_hot), SHORT stayed below 1 mV, and every flop came up in its reset
+CI run of commit 64f81eb) the analog power-down current with VDDD at 0 V stayed within 0.65 % of its
+value with VDDD on (0.309 µA at ff_hot), SHORT stayed below 2 mV, and every flop came up in its reset
 state.
 
 Self-test
@@ -204,7 +205,7 @@ than 11 C or a supply change of more than 120 mV, or 5 C and 60 mV together.
 Characteristics
 ---------------
 
-The results table below is written by doc/results.py from the clean-clone CI run of commit 48ce7b4,
+The results table below is written by doc/results.py from the clean-clone CI run of commit 64f81eb,
 a whole `signoff run` of each configuration.
 Rows marked *specification* are the locked rows of the specification, *own* rows are the project's
 design targets, and stretch rows are printed but gate nothing. Figures from the model are estimates:
@@ -217,9 +218,18 @@ The drawn OTA (signoff/ota.toml) has no DRC error in KLayout or Magic and matche
 LVS, in 9505 µm², in the same run.
 
 The model's SNDR with each effect alone shows what limits the conversion. At ss_hot, the corner with
-the lowest SNDR (85.7 dB), OTA flicker noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise
-93.4 dB, integrator settling 96.6 dB, the leakage 123.5 dB and the comparator's offset and noise
+the lowest SNDR (85.6 dB), OTA flicker noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise
+93.4 dB, integrator settling 96.4 dB, the leakage 123.5 dB and the comparator's offset and noise
 127.2 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run).
+
+The ADC's words come from the same model through model/decimator.py, which the logic bench shows to be
+the RTL's filter word for word. At R = 256 the words keep the bitstream's SNDR within 0.3 dB (85.9 dB
+at ss_hot). The DC transfer at R = 1024, each of 41 inputs from −0.9 to +0.9 full scale the mean of 4
+words, has a gain error of −0.018 to −0.029 % against 2^23 codes for 0.6 V and an INL after an end-point
+fit of 235 to 331 codes (0.004 % of full scale), which includes the 4-word means' own noise. At zero
+input 64 words scatter by 138 to 173 codes rms at R = 256, 126 to 153 at 512 and 108 to 131 at 1024.
+The model's offset before calibration is −250 to −369 codes; it has no SHORT path, so the offset after
+a calibration comes from the transistor runs of ``make offset-drift``.
 
 The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim)
 raised PASS at tt with 128 ones counted, on commit 48ce7b4. The controller has since taken its
@@ -294,10 +304,10 @@ the model there carries only the OTA's static transfer and both integrators' set
 first decision is taken on integrator 2's reset level, a tie that the run's numerical detail breaks,
 and the model takes that bit from the transistors. Besides the two counts of ones, the bench prints the
 first clock at which the bits differ and the rms difference of integrator 2's differential output at
-the decisions before it. In the clean-clone CI run of commit ae4aa34 the bits agree over the first 53,
+the decisions before it. In the clean-clone CI run of commit 64f81eb the bits agree over the first 53,
 28, 53 and 14 clocks at tt, ss_cold, ss_hot and ff_hot. Integrator 1's output of the transistors drifts
-from the model's, driven by the same bits, by 0.017 to 0.042 mV a clock, as a constant difference of 0.07
-to 0.17 mV in what integrator 1 integrates would make it. Integrator 2 turns that drift into a
+from the model's, driven by the same bits, by 0.018 to 0.040 mV a clock, as a constant difference of 0.07
+to 0.16 mV in what integrator 1 integrates would make it. Integrator 2 turns that drift into a
 difference that grows about as the square of the clock count, and the sequences part where integrator 2
 is near zero at a decision. The source of the drift is not traced; the offset bench gives integrator 1
 an offset of about 0.001 mV without mismatch, so it is not an offset at zero input. The ideal loop,

@@ -529,3 +529,10 @@ against the deck before it:
 
 With these changes the clean-clone CI run of commit ae4aa34 took 1371 s of wall time and 161.2 minutes
 of CPU on 8 cores.
+
+The CI run of commit 64f81eb, with the decimator, the calibration, the larger flow and the offset bench
+at trtol 1, took 1689 s of wall time and 201.8 minutes of CPU on an otherwise idle machine. Its
+256-clock runs took 1032 to 1103 s each, against 861 to 959 s for the same deck in the run of commit
+ae4aa34, so that run's machine was about 15 % faster. The budget is over by 22 minutes and stands in
+signoff/pending. What is left to take: the offset bench's 30 samples (25 minutes), vddd_off at trtol 1
+and reltol 1e-4 (12 minutes), and the wake bench (11 minutes).
