@@ -14,9 +14,10 @@ charge_transfer: integrator 1 charge per integrate phase over input and bit, at 
 
 * gear, as in integ_step
 * tolerances tight because the figure is a 1e-4 charge error; at reltol 1e-6 and vntol 1e-9 the step ratios at ff_hot moved
-* by only 2e-6, and reltol 1e-4 against 1e-5 moved the spread by 1e-5 % and the fit by 0.04 ppm at tt and ss_hot in half the time
+* by only 2e-6. reltol 2e-4 with abstol, vntol and chgtol each a decade looser than before moved the spread by 5e-6 %
+* and the fit by 0.08 ppm at tt and ss_hot in 0.6 of the time (note on simulation time)
 * klu takes a third off the run and moves the figures only in their fifth significant digit
-.option klu method=gear reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-17
+.option klu method=gear reltol=2e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16
 
 * from the release the input steps through 0, 0, 1, -1, -0.5, 0.5, -1 of full scale with the bit alternating
 * 0, 1, so the output stays between 0 and +0.3 V differential

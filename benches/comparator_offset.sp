@@ -3,9 +3,9 @@ comparator_offset: input-referred offset of the strongarm with its sr latch, slo
 .include ../circuits/srlatch.sp
 .param vdd=1.8
 
-* reltol 1e-5: at the default 1e-3 the latch regenerated from numerical error, and inputs
-* within about 20 mV of the threshold were decided at random
-.option method=gear reltol=1e-5
+* reltol 1e-4: at the default 1e-3 the latch regenerated from numerical error, and inputs
+* within about 20 mV of the threshold were decided at random. 1e-5 gave the same offsets within 6 uV
+.option klu method=gear reltol=1e-4
 
 vdd vdda 0 {vdd}
 

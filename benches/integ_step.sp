@@ -12,8 +12,8 @@ integ_step: both integrators with clockgen, bias and quantiser, two integrate ph
 .param vdd=1.8
 .include supplies.inc
 
-* gear, because trapezoidal integration rang the strongarm into false decisions
-.option method=gear
+* gear, because trapezoidal integration rang the strongarm into false decisions; klu is faster here
+.option klu method=gear
 
 * full scale into the first sample and its negative into the second, bit held at 0:
 * integrator 1 steps by 0.3 V in the first long phase, integrator 2 by 0.3 V in the second

@@ -2,10 +2,11 @@
 .param wake=200n
 .include modulator_rig.inc
 
-* trtol 3 and no device bypass: at the default trtol of 7 the strongarm decided inputs of up to 89 mV wrongly
-* at ss_cold, and bypass left the output common mode up to 10.7 mV from vcm at ff_hot against 5.2 mV
-* without it (note on the conversion common mode)
-.option trtol=3
+* at the default trtol of 7 the strongarm decided inputs of up to 89 mV wrongly at ss_cold, and device
+* bypass at reltol 1e-3 left the output common mode up to 10.7 mV from vcm (note on the conversion common
+* mode). reltol 1e-4 holds bypass to changes ten times smaller, and trtol 30 keeps the step control of
+* trtol 3 at reltol 1e-3, because the truncation error bound scales with their product (note on simulation time)
+.option trtol=30 reltol=1e-4 bypass=1
 
 * the step ceiling is 20 ns: left at the print step, the run takes several times as long
 .control

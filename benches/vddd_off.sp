@@ -32,9 +32,9 @@ rinn inn_source vinn 1k
 vclk clk_source 0 pulse(0 {vdd} 125n 1n 1n 249n 500n)
 rclk clk_source clk 50
 
-* vddd off from 3.6 to 7.5 us, pd falls at 9.5 us
+* vddd off from 3.6 to 7.5 us, pd falls at 8.5 us
 vddd vddd 0 pwl(0 {vddd} 3.5u {vddd} 3.6u 0 7.5u 0 7.6u {vddd})
-vpd pd_source 0 pwl(0 {vdd} 9.5u {vdd} 9.501u 0)
+vpd pd_source 0 pwl(0 {vdd} 8.5u {vdd} 8.501u 0)
 rpd pd_source pd 50
 vtest test 0 0
 
@@ -64,7 +64,7 @@ xfightflop clk vddd vddd 0 0 vddd vddd shortfight sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 save v(vddd) v(pd) v(short) v(rstn) v(test_sync) v(bit_sync) v(shortfight) vdda#branch vddd#branch
 + vddafight#branch
-tran 0.1n 14u 0 20n
+tran 0.1n 11.5u 0 20n
 
 * power-down current over whole clock periods, vddd on and off
 meas tran supply_on avg vdda#branch from=1.5u to=3.5u
@@ -75,7 +75,7 @@ let i_pd_change_pct = 100 * abs(supply_off - supply_on) / abs(supply_on)
 print i_pd_vddd_on_ua i_pd_vddd_off_ua i_pd_change_pct
 
 * short with vddd falling, off and returning under reset
-meas tran short_max max v(short) from=3.5u to=9.5u
+meas tran short_max max v(short) from=3.5u to=8.5u
 let short_max_mv = short_max * 1e3
 print short_max_mv
 
@@ -85,12 +85,12 @@ let i_vddd_off_na = abs(logic_off) * 1e9
 print i_vddd_off_na
 
 * states after vddd returns with rstn low, and short after rstn rises
-meas tran rstn_back max v(rstn) from=7.6u to=9.5u
-meas tran short_back find v(short) at=9.4u
-meas tran set_back find v(test_sync) at=9.4u
-meas tran bit_back find v(bit_sync) at=9.4u
-meas tran short_run find v(short) at=13.9u
-meas tran vddd_back find v(vddd) at=9.4u
+meas tran rstn_back max v(rstn) from=7.6u to=8.5u
+meas tran short_back find v(short) at=8.4u
+meas tran set_back find v(test_sync) at=8.4u
+meas tran bit_back find v(bit_sync) at=8.4u
+meas tran short_run find v(short) at=11.4u
+meas tran vddd_back find v(vddd) at=8.4u
 let half = vddd_back / 2
 let sequence_errors = (rstn_back gt half) + (short_back gt half) + (set_back lt half) + (bit_back gt half) + (short_run lt half)
 print sequence_errors

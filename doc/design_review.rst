@@ -194,8 +194,10 @@ tree with ``signoff sim`` at the bench's corners before the CI run that the READ
      - mod_dc is one command that runs the transistors and then the model over the same clocks. The
        offset bench reads one four-clock pattern (the document on the mismatch of the extracted OTA), the
        charge-transfer run measures seven phases (note on the first charge step after the wake hold) at
-       reltol 1e-4, the comparator offset bench ramps over +-60 mV and then +-4 mV on the same input
-       steps, and vddd_off averages four clock periods (note on simulation time).
+       reltol 2e-4 with the absolute tolerances a decade below the defaults, the comparator offset bench
+       ramps over +-60 mV and then +-4 mV on the same input steps at reltol 1e-4, vddd_off averages four
+       clock periods and stops 3 us after PD falls, and the 256-clock runs use device bypass at reltol
+       1e-4 (note on simulation time).
      - CI wall and CPU time in the README
    * - E2
      - The agreement bench compared the counts of ones, which any near-ideal model matches (185 of

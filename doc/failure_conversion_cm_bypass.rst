@@ -47,3 +47,44 @@ Fix
 mod_dc and mod_dc_neg run without device bypass, at the default trtol, which the table shows within
 about 1.3 mV of trtol = 1 at 1.4 times less time. The run takes longer, so the 256-clock run stays
 over its 8-minute budget (the simulation time note and the pending list).
+
+Bypass at a tighter reltol
+--------------------------
+
+Bypass skips a device while its terminal voltages and currents move less than reltol of their size, so
+reltol 1e-4 holds it to changes ten times smaller. With trtol at 30, the truncation-error bound, which
+scales with trtol times reltol, is that of trtol 3 at reltol 1e-3. ``signoff sim`` of mod_dc at the
+four corners with these settings (build/runs/byp2, four runs at a time) made no wrong decision, counted
+185 ones at every corner, and gave the table's common-mode errors, each within 0.6 mV of the clean-clone
+CI run of commit 64f81eb without bypass, in both directions. The first clock at which the model and the
+transistors differ came out at 53, 28, 53 and 14, as in that run. The 256-clock decks now use these
+settings. The wake bench was tried with the same pair (reltol 1e-4, trtol 10 in place of trtol 1) and
+its static error of integrator 1 at tt fell from 2.03 to 0.74 mV (build/runs/wb), so it keeps running
+without bypass; vddd_off with bypass moved its power-down current change at ss_cold to 0.65 %
+(build/runs/vb), and keeps running without it too. The run folders named here are under build/runs of
+the working copies that held each variant.
+
+.. list-table:: output common-mode error over the last 64 clocks, mV, integrator 1 / integrator 2
+   :header-rows: 1
+
+   * - settings
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - no bypass, trtol 3 (clean-clone CI run of commit 64f81eb)
+     - 3.57 / 3.27
+     - 2.04 / 1.79
+     - 2.60 / 2.47
+     - 4.07 / 3.72
+   * - bypass, reltol 1e-3, trtol 3 (build/runs/byp)
+     - 7.06 / 8.99
+     - 4.17 / 5.65
+     - 7.71 / 9.60
+     - 7.38 / 9.31
+   * - bypass, reltol 1e-4, trtol 30 (build/runs/byp2, in use)
+     - 2.99 / 3.18
+     - 1.66 / 1.99
+     - 2.99 / 3.00
+     - 3.69 / 3.94
+

@@ -18,3 +18,9 @@ holds it to 1 %. A run takes 151 to 170 s of transient analysis against 56 s at 
 The testbench was later shortened to 14 us, with VDDD off from 3.6 to 7.5 us and the two windows at 1.5
 to 3.5 us and 5 to 7 us (four clock periods each). ``signoff sim`` of vddd_off at the four corners then
 gave changes of 0.004 to 0.087 % and met every row, in 130 s of transient analysis at tt.
+
+PD now falls at 8.5 us, one microsecond after VDDD has returned, and the run stops at 11.5 us, where it
+stopped at 14 us. The run is the same as before up to 8.5 us, and the converting modulator after PD falls
+is the costly part at these tolerances. By hand at tt, with signoff's netlist and spice initialisation,
+RSTN rose at 10.63 us and SHORT at 11.13 us, 0.27 us before the testbench reads it, and every figure
+came out as in the 14 us run, in two thirds of its time (build/runs/vd/short against build/runs/vd/full).

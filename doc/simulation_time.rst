@@ -536,3 +536,59 @@ at trtol 1, took 1689 s of wall time and 201.8 minutes of CPU on an otherwise id
 ae4aa34, so that run's machine was about 15 % faster. The budget is over by 22 minutes and stands in
 signoff/pending. What is left to take: the offset bench's 30 samples (25 minutes), vddd_off at trtol 1
 and reltol 1e-4 (12 minutes), and the wake bench (11 minutes).
+
+Within the budget
+-----------------
+
+The changes below came after the CI run of commit b858ccf (1545 s and 184.1 minutes of CPU). Each was
+checked by ``signoff sim`` on a working copy that held it, or by hand runs of the bench's deck with
+signoff's header, netlist and spice initialisation, several at a time on 8 cores. The run folders are
+under build/runs of those copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - check
+     - time
+   * - 256-clock runs with device bypass at reltol 1e-4 and trtol 30, where they ran without bypass at
+       trtol 3
+     - all four corners (byp2): no wrong decision, 185 ones, the first model difference at the same
+       clocks, common-mode errors within 0.6 mV (note on the conversion common mode)
+     - 713 to 765 s of transient analysis, four runs at a time, against 873 to 937 s in the trtol 3
+       runs above
+   * - charge-transfer run at reltol 2e-4, abstol 1e-13, vntol 1e-7 and chgtol 1e-16, where it had
+       reltol 1e-4 and each absolute tolerance a decade tighter
+     - hand runs at tt and ss_hot (ct/ref_*, ct/absrel2_*): spread 0.0115575 against 0.011558 % and
+       0.0223055 against 0.0223007 %, fit within 0.08 ppm over -0.3 to +0.3 V
+     - 167 to 175 s against 272 to 276 s, six runs at a time
+   * - comparator offset bench at reltol 1e-4 with KLU, where it had reltol 1e-5 with the sparse solver
+     - four samples at tt (co): offsets within 6 uV
+     - 9 to 11 s a sample against 16 to 18 s
+   * - integrator step bench with KLU
+     - all four corners (klu, klu3): settling times within 1 ns of the clean-clone CI run of commit
+       64f81eb (186.19 against 186.2 ns at ss_cold)
+     - 51 s against 62 s at tt
+   * - vddd_off with PD falling at 8.5 us and the run stopping at 11.5 us
+     - hand run at tt (vd/short): the same figures (note on the vddd_off step control)
+     - 147 s against 218 s at tt
+
+Attempts that were not taken:
+
+- Bypass in the wake bench (reltol 1e-4, trtol 10) moved integrator 1's static common-mode error at tt
+  from 2.03 to 0.74 mV, and bypass in vddd_off raised its power-down current change at ss_cold to
+  0.65 % (note on the conversion common mode).
+- Bypass in the offset bench (reltol 1e-4, trtol 10) took a third off each sample but moved the offsets
+  of four samples by 4 to 10 uV, all in one direction (ob against ofs_ref).
+- A step ceiling of 20 ns in the offset bench in place of 5 ns moved the offsets by up to 1.4 uV and
+  took no time off (ofs).
+- The charge-transfer run with abstol, vntol and chgtol at 1e-12, 1e-6 and 1e-15 took half the time but
+  moved the fit by up to 0.22 ppm (ct/abs2_*).
+- In 12 us slices of the 256-clock run, rshunt of 1e13 ohm changed the counts of time points and
+  iterations by less than 1 % and took longer, and the newtrunc option changed neither (sl). An ``option trtol=1`` between ``stop when`` and ``resume`` left the
+  running analysis at the deck's trtol.
+- The wake bench's power-down current at ff_hot still moves between 5 and 20 us (0.71, 0.34 and 0.31 uA
+  averaged over 5 to 9.5, 10 to 19.5 and 15 to 19.5 us), so its 20 us in power-down stay.
+- The OTA's DC sweep in model_ota takes about 15 s of its 23 s, because ngspice falls back to gmin
+  stepping at every sweep point, at the deck's tolerances and at the defaults, with the servo's gain at
+  50, 5 or 1 and with the bias replaced by sources. It was left as it is.

@@ -170,17 +170,7 @@ module adc_tb;
   end
 
   // stimulus
-  task automatic wait_clocks(int clocks);
-    repeat (clocks) @(posedge clk);
-  endtask
-
-  // PD asserted anywhere in the clock, released just after an edge as the clock generator does
-  task automatic power_down(realtime phase, int clocks);
-    @(posedge clk);
-    #(phase) rst_n = 1'b0;
-    wait_clocks(clocks);
-    #5 rst_n = 1'b1;
-  endtask
+  `include "clock_tasks.svh"
 
   task automatic play_recorded();
     @(posedge clk);

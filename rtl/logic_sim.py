@@ -62,7 +62,7 @@ def simulate(rtl, bench, folder):
         if not source.is_file():
             raise LogicError(f"no {source}")
     program = folder / f"{bench}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", bench, "-o", str(program), *map(str, sources)],
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", f"-I{RTL}", "-s", bench, "-o", str(program), *map(str, sources)],
         folder / f"{bench}.compile.log")
     return run(["vvp", "-n", str(program), f"+cases={CASES}"], folder / f"{bench}.log")
 

@@ -165,17 +165,7 @@ module selftest_tb;
   end
 
   // stimulus
-  task automatic wait_clocks(int clocks);
-    repeat (clocks) @(posedge clk);
-  endtask
-
-  // PD asserted anywhere in the clock, released just after an edge as the clock generator does
-  task automatic power_down(realtime phase, int clocks);
-    @(posedge clk);
-    #(phase) rst_n = 1'b0;
-    wait_clocks(clocks);
-    #5 rst_n = 1'b1;
-  endtask
+  `include "clock_tasks.svh"
 
   // TEST rises at phase from a CLK rising edge, negative before it
   task automatic raise_test(realtime phase);
