@@ -82,7 +82,7 @@ SHORT runs from the controller to the modulator inside the block. It is also the
 port, so a test system can drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
 that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
-commit 64f81eb).
+commit 1d9fba7).
 
 Operation
 ---------
@@ -109,7 +109,7 @@ density rows count.
 VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
 power-down current. The routed logic (self-test, decimator and calibration, 341 flip-flops) leaks
 36.6 µW at ff_100C_1v95, the kit's fast Liberty nearest above 85 °C and so pessimistic for 85 °C
-(clean-clone CI run of commit 64f81eb), against the analog's 0.31 µA (0.61 µW at 1.98 V) at ff_hot. SHORT
+(clean-clone CI run of commit 1d9fba7), against the analog's 0.31 µA (0.61 µW at 1.98 V) at ff_hot. SHORT
 is the only input of the analog part that comes from the VDDD domain, and the clock generator's pull-down holds it. CLK and PD come from outside the block, and RSTN
 and BIT drive only gates of the logic. VDDD must be back within its range before PD falls. RSTN then
 holds the logic in reset while its flops power up, and rises 2.0 to 2.5 µs after PD falls. DONE, PASS,
@@ -119,7 +119,7 @@ offset register saved, before VDDD is switched off.
 The vddd_off testbench runs the whole modulator with SHORT, BIT and RSTN wired to the kit's cells on
 VDDD (SHORT from an or2_1 of two dfrtp_1 flops, as in the logic's top), and switches VDDD to 0 V and back while PD is high
 and CLK runs, with 10 nA pushed into SHORT while VDDD is off. At the four locked corners (clean-clone
-CI run of commit 64f81eb) the analog power-down current with VDDD at 0 V stayed within 0.65 % of its
+CI run of commit 1d9fba7) the analog power-down current with VDDD at 0 V stayed within 0.65 % of its
 value with VDDD on (0.309 µA at ff_hot), SHORT stayed below 2 mV, and every flop came up in its reset
 state.
 
@@ -205,7 +205,7 @@ than 11 C or a supply change of more than 120 mV, or 5 C and 60 mV together.
 Characteristics
 ---------------
 
-The results table below is written by doc/results.py from the clean-clone CI run of commit 64f81eb,
+The results table below is written by doc/results.py from the clean-clone CI run of commit 1d9fba7,
 a whole `signoff run` of each configuration.
 Rows marked *specification* are the locked rows of the specification, *own* rows are the project's
 design targets, and stretch rows are printed but gate nothing. Figures from the model are estimates:

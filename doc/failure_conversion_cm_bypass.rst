@@ -60,8 +60,7 @@ CI run of commit 64f81eb without bypass, in both directions. The first clock at 
 transistors differ came out at 53, 28, 53 and 14, as in that run. The 256-clock decks now use these
 settings. The wake bench was tried with the same pair (reltol 1e-4, trtol 10 in place of trtol 1) and
 its static error of integrator 1 at tt fell from 2.03 to 0.74 mV (build/runs/wb), so it keeps running
-without bypass; vddd_off with bypass moved its power-down current change at ss_cold to 0.65 %
-(build/runs/vb), and keeps running without it too. The run folders named here are under build/runs of
+without bypass. The run folders named here are under build/runs of
 the working copies that held each variant.
 
 .. list-table:: output common-mode error over the last 64 clocks, mV, integrator 1 / integrator 2
@@ -87,4 +86,8 @@ the working copies that held each variant.
      - 1.66 / 1.99
      - 2.99 / 3.00
      - 3.69 / 3.94
-
+   * - bypass, reltol 1e-4, trtol 30 (clean-clone CI run of commit 1d9fba7)
+     - 2.99 / 3.20
+     - 1.67 / 1.98
+     - 3.07 / 3.05
+     - 3.74 / 4.07

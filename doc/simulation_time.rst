@@ -576,8 +576,10 @@ under build/runs of those copies.
 Attempts that were not taken:
 
 - Bypass in the wake bench (reltol 1e-4, trtol 10) moved integrator 1's static common-mode error at tt
-  from 2.03 to 0.74 mV, and bypass in vddd_off raised its power-down current change at ss_cold to
-  0.65 % (note on the conversion common mode).
+  from 2.03 to 0.74 mV (note on the conversion common mode).
+- Bypass in vddd_off, on top of its trtol 1 and reltol 1e-4, took a third off the run and gave power-down
+  current changes of 0.055 % at tt and 0.646 % at ss_cold (vb), against 0.046 % and 0.650 % without it
+  in the CI run of commit 1d9fba7. It was not taken, because the budget was met without it.
 - Bypass in the offset bench (reltol 1e-4, trtol 10) took a third off each sample but moved the offsets
   of four samples by 4 to 10 uV, all in one direction (ob against ofs_ref).
 - A step ceiling of 20 ns in the offset bench in place of 5 ns moved the offsets by up to 1.4 uV and
@@ -592,3 +594,10 @@ Attempts that were not taken:
 - The OTA's DC sweep in model_ota takes about 15 s of its 23 s, because ngspice falls back to gmin
   stepping at every sweep point, at the deck's tolerances and at the defaults, with the servo's gain at
   50, 5 or 1 and with the bias replaced by sources. It was left as it is.
+
+With these changes the clean-clone CI run of commit 1d9fba7 took 1321 s of wall time and 153.6 minutes
+of CPU on 8 cores with nothing else running. Summed over its run folders, mod_dc took 53.4 minutes at
+four corners, offset 24.8, the model bench 16.5, mod_dc_neg 13.3, wake 9.4, vddd_off 8.3, the flow 4.7,
+comparator_offset 4.6 and every other bench under 3.2. Its 256-clock runs took 721 to 797 s of transient
+analysis each.
+

@@ -41,7 +41,7 @@ table of every row at every corner with the curves drawn from the same run.
 Results
 -------
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 64f81eb with an empty HOME
+All figures below come from one run of `.ci/run` on a clean clone of commit 1d9fba7 with an empty HOME
 (`signoff run` on signoff/azuregauge.toml and signoff/ota.toml), at the four locked corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot (1.98 V, 85 °C). The OTA is
 simulated from its extracted layout (Magic, capacitance only, no sa or sb), and every other block from
@@ -52,37 +52,37 @@ are silent in transient.
 | figure | worst value | corner | limit | met | source |
 |---|---|---|---|---|---|
 | SNDR of the words at R = 256, −6 dBFS, lowest bin to 1 kHz | 85.9 dB (86.7 at tt) | ss_hot | ≥ 80 dB (own) | yes | model and decimator |
-| DC transfer at R = 1024 over ±0.9 FS, 41 inputs: gain error; INL after an end-point fit | −0.029 %; 331 codes | ss_hot | ±0.1 %; ≤ 839 codes (own) | yes | model and decimator |
+| DC transfer at R = 1024 over ±0.9 FS, 41 inputs: gain error; INL after an end-point fit | −0.029 %; 330 codes | ss_hot | ±0.1 %; ≤ 839 codes (own) | yes | model and decimator |
 | rms noise at zero input, 64 words, R = 256 / 512 / 1024 | 173 / 153 / 131 codes | ff_hot, ss_hot | ≤ 296 codes (own) | yes | model and decimator |
 | offset before calibration (model); residual after a calibration at 27 °C, 1.8 V over −40 to 85 °C and 1.62 to 1.98 V, 10 samples | −369 codes; −86 µV (−1205 codes) | ss_hot; −40 °C, 1.62 V | reported; recorded | | model; make offset-drift on transistors |
 | ones density, +0.45 FS, 256 clocks from reset | 0.72266 (185 bits) at every corner | all | 0.705 to 0.745 | yes | extracted OTA, rest schematic |
 | ones density, −0.45 FS, 256 clocks from reset | 0.27734 (71 bits) | tt | 0.255 to 0.295 | yes | extracted OTA, rest schematic |
 | OTA phase margin, integrator 1 / 2, worse phase | 78.7 / 79.7 deg | ss_cold | ≥ 55 deg | yes | extracted OTA |
 | CM loop phase margin, integrator 1 / 2 | 82.8 / 80.3 deg | ss_cold | ≥ 45 deg | yes | extracted OTA |
-| integrator 1 / 2 step to 0.1 % | 186.2 / 106.1 ns | ss_cold / ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic |
+| integrator 1 / 2 step to 0.1 % | 187.0 / 106.0 ns | ss_cold / ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic |
 | wake, PD release to both CMs within 10 mV | 1.87 µs | ss_hot | ≤ 5 µs | yes | extracted OTA, rest schematic |
 | analog power-down current, clock running | 0.34 µA | ff_hot | ≤ 2 µA | yes | extracted OTA, rest schematic |
 | active supply current | 164.1 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic |
 | bias start-up after ramp / after PD, current ratio | 1.000 / 1.000 | all | 0.95 to 1.05 | yes | extracted OTA, rest schematic |
 | SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 85.6 dB (86.6 at tt) | ss_hot | ≥ 80 dB | yes | model |
 | model against transistors, ones density over the same 256 clocks | 0 | all | ≤ 0.015 | yes | model and transistors |
-| first clock at which the model's and the transistors' bits differ; rms difference of integrator 2's output before it | 14; 3.4 mV (53; 6.9 mV at tt) | ff_hot | reported | | model and transistors |
+| first clock at which the model's and the transistors' bits differ; rms difference of integrator 2's output before it | 14; 3.5 mV (53; 8.4 mV at tt) | ff_hot | reported | | model and transistors |
 | logic (self-test, decimator, calibration): bench failures, unknowns after reset | 0, 0 | | 0 | yes | logic (Icarus), decimator word for word against its model |
 | logic: violations, setup / hold slack slow, fast | 0; 9.32 / 0.57 ns, 9.72 / 0.12 ns | | 0, ≥ 0 | yes | routed logic, 5 % derate, 28,321 µm² |
 | logic leakage | 36,596 nW | ff_100C_1v95 Liberty | reported | | routed logic |
 | SNDR, stretch | 85.6 dB | ss_hot | ≥ 88 dB | no (stretch) | model |
 | integrator 1 offset with its switches, mean ± 3σ of 30 samples | −3.97 / +3.96 mV | tt | ±10 mV (stretch) | yes | extracted OTA, rest schematic |
 | in-band noise, kT/C, OTA and comparator noise alone | 10.6 µV | ss_hot | ≤ 12 µV (own) | yes | model |
-| integrator 1 step to 0.1 %, design target | 186.2 ns | ss_cold | ≤ 150 ns (own) | no | extracted OTA, rest schematic |
-| both integrators' output common mode from VCM at the phase ends, last 64 of 256 clocks | 4.14 / 3.80 mV | ff_hot | ≤ 10 mV (own) | yes | extracted OTA, rest schematic |
+| integrator 1 step to 0.1 %, design target | 187.0 ns | ss_cold | ≤ 150 ns (own) | no | extracted OTA, rest schematic |
+| both integrators' output common mode from VCM at the phase ends, last 64 of 256 clocks | 3.74 / 4.07 mV | ff_hot | ≤ 10 mV (own) | yes | extracted OTA, rest schematic |
 | decisions against the sign of integrator 2's output beyond 1 mV, 256 clocks | 0 | all | 0 (own) | yes | extracted OTA, rest schematic |
 | spread of transferred charge over input and bit | 0.0223 % (0.0116 at tt) | ss_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
-| comparator offset, mean ± 3σ of 30 samples | −20.1 / +17.7 mV | tt | ±40 mV (own) | yes | schematic |
+| comparator offset, mean ± 3σ of 30 samples | −20.3 / +17.9 mV | tt | ±40 mV (own) | yes | schematic |
 | analog power-down current with VDDD at 0 V; change from VDDD on | 0.309 µA; 0.65 % | ff_hot; ss_cold | ≤ 2 µA; ≤ 1 % (own) | yes | extracted OTA, rest schematic, kit flops |
 | drawn OTA: area, DRC errors, LVS | 9505 µm², 0, match | | zero errors, match | yes | layout |
 
 The model's SNDR with each effect alone shows what limits it. At ss_hot, the worst corner, OTA flicker
-noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise 93.4 dB, integrator settling 96.4 dB,
+noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise 93.4 dB, integrator settling 96.3 dB,
 the leakage 123.5 dB and the comparator's offset and noise 127.2 dB, against 127.1 dB for the ideal
 loop at −6 dBFS (model bench, same run).
 
@@ -103,18 +103,18 @@ thread, in the clean clone of commit 48ce7b4 after its CI run (no other run besi
 has since taken its request from the arbiter; the co-simulation deck follows it, but it was not run
 again.
 
-In the same CI run each 256-clock run took 1032 to 1103 s of transient analysis on one thread (mod_dc
-at four corners and mod_dc_neg), against a budget of 8 minutes that stays open in signoff/pending: the
-runs use trtol 3 and no device bypass, because the faster settings decided the comparator wrongly or
-moved the common mode (the note on simulation time). The model bench took 373 to 434 s a corner, and
-the 30 offset samples 42 to 70 s each. That run of `.ci/run` took 1689 s of wall time and 201.8 minutes
-of CPU (200.5 user, 1.3 system, from `times`) on 8 cores with nothing else running, against 30 minutes
-and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (61 of 63 rows met, the two others pending)
-and SIGNOFF PASS for ota. The CPU time is over its budget and stands in signoff/pending. The clean-clone
-CI run of commit ae4aa34, before the decimator, the calibration and the offset bench's trtol 1, took
-161.2 minutes; the same 256-clock deck took 861 to 959 s there and 1032 to 1103 s here, so about 15 %
-of the difference is this machine's own speed between the two runs, and the rest the offset bench at
-trtol 1 and the larger flow.
+In the same CI run each 256-clock run took 721 to 797 s of transient analysis on one thread (mod_dc at
+four corners and mod_dc_neg), against a budget of 8 minutes that stays open in signoff/pending. They
+run with device bypass at reltol 1e-4, which keeps the decisions and the common mode of the runs without
+bypass (the note on the conversion common mode); looser settings decided the comparator wrongly or
+moved the common mode (the note on simulation time). That run of `.ci/run` took 1321 s of wall time and
+153.6 minutes of CPU (152.3 user, 1.4 system, from `times`) on 8 cores with nothing else running,
+against 30 minutes and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (61 of 63 rows met, the
+two others pending) and SIGNOFF PASS for ota. Summed over the run folders, the 256-clock runs took 67
+minutes, the 30 offset samples 25, the model bench 17, wake 9 and vddd_off 8. The same script took 201.8
+minutes of CPU on the clean clone of commit 64f81eb, before the 256-clock runs used bypass and the
+charge-transfer, comparator-offset, integrator-step and vddd_off benches were made cheaper (the note on
+simulation time).
 
 Ports
 -----
@@ -146,7 +146,7 @@ sampling capacitors' input plates to VCM in place of the input. The modulator's 
 port, so a test system can also drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
 that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
-commit 64f81eb).
+commit 1d9fba7).
 
 Operation
 ---------
