@@ -219,26 +219,25 @@ LVS, in 9505 µm², in the same run.
 
 The model's SNDR with each effect alone shows what limits the conversion. At ss_hot, the corner with
 the lowest SNDR (85.6 dB), OTA flicker noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise
-93.4 dB, integrator settling 96.4 dB, the leakage 123.5 dB and the comparator's offset and noise
+93.4 dB, integrator settling 96.3 dB, the leakage 123.5 dB and the comparator's offset and noise
 127.2 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run).
 
 The ADC's words come from the same model through model/decimator.py, which the logic bench shows to be
 the RTL's filter word for word. At R = 256 the words keep the bitstream's SNDR within 0.3 dB (85.9 dB
 at ss_hot). The DC transfer at R = 1024, each of 41 inputs from −0.9 to +0.9 full scale the mean of 4
 words, has a gain error of −0.018 to −0.029 % against 2^23 codes for 0.6 V and an INL after an end-point
-fit of 235 to 331 codes (0.004 % of full scale), which includes the 4-word means' own noise. At zero
-input 64 words scatter by 138 to 173 codes rms at R = 256, 126 to 153 at 512 and 108 to 131 at 1024.
+fit of 235 to 330 codes (0.004 % of full scale), which includes the 4-word means' own noise. At zero
+input 64 words scatter by 140 to 173 codes rms at R = 256, 126 to 153 at 512 and 108 to 131 at 1024.
 The model's offset before calibration is −250 to −369 codes; it has no SHORT path, so the offset after
 a calibration comes from the transistor runs of ``make offset-drift``.
 
-The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim)
-raised PASS at tt with 128 ones counted, on commit 48ce7b4. The controller has since taken its
-request from the arbiter; the co-simulation deck follows it, but it was not run again.
+The whole self-test on transistors (`make selftest-tran`, the controller and the arbiter in Icarus
+through d_cosim) raised PASS at tt with 128 ones counted, on commit 2d85644.
 
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the same run (CI run of commit 48ce7b4).
+The curves are drawn by doc/plots.py from the same run (clean-clone CI run of commit 1d9fba7).
 
 .. figure:: datasheet_spectrum.png
 

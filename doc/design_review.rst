@@ -335,3 +335,81 @@ and its benches were built.
      - low
      - The datasheet recommends calibrating at R = 1024.
      - the adc_tb calibration case at R = 1024
+
+Review of the recycling folded cascode
+--------------------------------------
+
+A recycling folded cascode was planned to replace the OTA of both integrators (note on the recycling
+folded cascode): the input pair split into halves, a 1:3 NMOS mirror at l = 2 um recycling half b's
+current into the opposite folding node, the CM control moved to a split PMOS top source, and a half
+recycling replica for VBCM. The plan was read against the specification by a reviewer who had no part
+in it, with schematic decks of the reviewer's own built from signoff's run decks, estimated wire
+capacitance on the new nodes, at the four locked corners and the crossings. The reviewer's decks gave the
+present extracted OTA's own signoff figures (78.7 deg and 65.7 dB at ss_cold, 53.8 and 57.2 dB at the
+two gain crossings). The cases G1 to G6 are the reviewer's. G7 came from eleven schematic variants run
+through ``signoff sim`` (the note's table). No case was mended by a change of the drawn OTA, because the
+stage was not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Hold-phase margin of integrator 1 is 44.6 to 48.4 deg at the eight corners and crossings
+       (present 78.7 to 80.9 deg), and integrator 2's 46.8 to 49.7 deg, against the specification's
+       55 deg. Gm doubles (226 against 105 uS at tt) and the crossover moves to 44 to 62 MHz, onto the
+       mirror's pole at 45 to 57 MHz, with its zero near four times the pole.
+     - high
+     - The crossover must stay well under the mirror pole. With l = 1 um mirrors (pole near 189 MHz)
+       the margin is 59.8 to 62.8 deg, which breaks G2. The stage is not built.
+     - ota_loop rows; the note on the recycling folded cascode
+   * - G2
+     - Flicker at 100 Hz is 784 nV/rtHz at tt and 831 at ss_hot (present schematic 420 and 451), the
+       in-band noise 16.1 and 17.2 uV against 12 uV, and the noise-only SNR 82.4 and 81.9 dB, 2 dB over
+       the specification's 80 dB. The mirror inputs make 63 % of the output flicker and the outputs
+       21 %. Mirrors large enough for parity (about 400 um2 a side) put the pole at 8.4 MHz and the
+       margins at 41 to 44 deg; at a fixed pole the mirror's noise scales with its gm times the pole.
+     - high
+     - None within the stage at this current. Source degeneration on res_high_po, tried in the note's
+       variants, needs more drop than the input half b has room for (G7). The stage is not built.
+     - noise bench (inband_noise); the note on the recycling folded cascode
+   * - G3
+     - Gain over the swing is 58.5 dB at ss, 85 C, 1.62 V and low passives, not the plan's +6 dB: Gm
+       rises 2.2 times and the output resistance falls to 0.28 times, and vbnc, sized for the 8 um sinks,
+       holds the folding node at 0.51 V where the mirror needs 0.16 V, so the NMOS cascode has 0.165 V
+       against 0.175 V at the low end.
+     - medium
+     - vbnc re-derived for the mirror (0.12 V lower gives 61.4 dB there).
+     - gain_min_db of ota_loop at the crossings
+   * - G4
+     - The replica's NMOS cascode is in triode (47 against 111 mV at ss_cold), VBCM is 0.30 V at
+       ss_cold, and the static CM error reaches -10.3 mV at ss, 85 C, 1.62 V, low passives (present
+       0.4 to 0.5 mV); the wake bench there gives 6.8 mV and 4.37 us against 5 mV and 3.5 us.
+     - medium
+     - Hold the replica's output at VCM, for example with a level shift, so that its cascode and
+       mirror see the OTA's voltages.
+     - cm_static_error_mv of ota_loop, the wake bench at the crossings
+   * - G5
+     - OTA-alone offset sigma is 1.87 mV against 1.42 mV (100 mismatch copies at tt), about 6.3 mV
+       3 sigma with the rest of the offset bench, against the 5 mV target.
+     - medium
+     - Larger mirrors, which conflicts with G1.
+     - offset bench
+   * - G6
+     - Fully steered, half a cuts off and the mirror sinks 6I (66 uA at ss_cold), so the slew is 5I
+       sinking against I sourcing, not 2I and I. No budget was shown broken: integrator 1 settles in
+       148.8 ns at ss_cold on the schematic.
+     - low
+     - The plan's slew figures corrected (note on the recycling folded cascode).
+     - integ_step
+   * - G7
+     - With the input common mode at VSSA the pair's common source is 0.95 to 0.99 V at 85 C, and the
+       recycling node of a small degenerated mirror sits at 0.86 to 0.95 V: half b keeps 0.07 to
+       0.09 V with 20 kohm and has no bias point with 40 kohm.
+     - high
+     - None found; the recycling folded cascode is not drawn, and the misses stay pending.
+     - the note on the recycling folded cascode

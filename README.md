@@ -88,7 +88,10 @@ loop at −6 dBFS (model bench, same run).
 
 Rows marked (own) are the project's design targets. Every row that is not met stands in signoff/pending
 with its reason, and so do the misses of the corner crossings (the crossings document) and the CPU time
-of the long runs. All four planted faults are caught in the same run: a dropped end dummy of the OTA's
+of the long runs. A recycling folded cascode, planned to close the settling, gain and charge-transfer
+misses, was reviewed and run on the schematic in eleven variants, and is not drawn, because no variant
+kept the hold-phase margin, the in-band noise and the input headroom at once (the note on the recycling
+folded cascode). All four planted faults are caught in the same run: a dropped end dummy of the OTA's
 input pair (the LOD check), a broken bias start-up (bias_start_ramp), a bias core resistor ten times too
 long (inband_noise) and the self-test window one count short (logic_bench).
 
@@ -97,11 +100,9 @@ draw by w·l·mult, so `make extract` gives every merged device mult equal to it
 then the drawn arrays' own: 30 samples of the same bench on the schematic gave a σ within 3 % of the
 extraction's (the document on the mismatch of the extracted OTA).
 
-The whole self-test on transistors (`make selftest-tran`, the controller in Icarus through d_cosim) raised
-PASS at tt with 128 ones counted and DONE after 288 clocks of SHORT, in 881 s of transient analysis on one
-thread, in the clean clone of commit 48ce7b4 after its CI run (no other run beside it). The controller
-has since taken its request from the arbiter; the co-simulation deck follows it, but it was not run
-again.
+The whole self-test on transistors (`make selftest-tran`, the controller and the arbiter in Icarus
+through d_cosim) raised PASS at tt with 128 ones counted and DONE after 288 clocks of SHORT, in 977 s of
+transient analysis on one thread, on commit 2d85644 (with other runs beside it).
 
 In the same CI run each 256-clock run took 721 to 797 s of transient analysis on one thread (mod_dc at
 four corners and mod_dc_neg), against a budget of 8 minutes that stays open in signoff/pending. They
