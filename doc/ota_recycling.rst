@@ -168,8 +168,17 @@ With the top sources, the fixed sinks and both cascodes a quarter wider (five fi
 four), so that the output branches carry 1.25 times their current at the same densities, integrator 1
 settled on the schematic in 198.95 ns at ss_cold against 198.78 ns for the drawn sizes (``signoff sim
 --schematic`` of integ_step on two working copies), and the gain over the swing fell from 64.1 to 62.8
-dB at ss_hot. The step is therefore not held by the branch current that slews the output, and the
-speed has to come from the transconductance, which the recycling stage doubles. The schematic gives
+dB at ss_hot. The step is therefore not held by the branch current that slews the output.
+
+More transconductance from the same stage helps less at ss_cold than at tt. With the tail 1.25 and
+1.5 times wider (10 and 12 fingers, the fixed sinks wider to match, the replica with them) integrator 1
+settled on the schematic in 186.2 and 180.7 ns at ss_cold and 123.8 and 115.9 ns at tt, against 198.8
+and 171.8 ns for the drawn sizes. The gain over the swing rose to 65.0 and 65.5 dB, the in-band noise
+fell to 10.2 and 9.9 uV at ss_hot, and the margins stayed above 77 deg, but the supply current would rise
+by about 16 and 32 uA at tt (164 uA now, target 200 uA), and the schematic's summing-node minimum moved
+from −0.159 V to −0.154 and −0.169 V (row at −0.15 V). The slow corner keeps a part of the step that follows neither the branch current nor
+the transconductance: the DAC limiters, whose current is set by the top sources, and the slowed
+top-plate switches are the suspects, and were not traced further here. The schematic gives
 198.8 ns against the extraction's 187.0 ns, a difference that was not traced.
 
 The plan's review (design review, G1 to G7) reached the same limits on a straw man built to the plan's
