@@ -177,9 +177,61 @@ and 171.8 ns for the drawn sizes. The gain over the swing rose to 65.0 and 65.5 
 fell to 10.2 and 9.9 uV at ss_hot, and the margins stayed above 77 deg, but the supply current would rise
 by about 16 and 32 uA at tt (164 uA now, target 200 uA), and the schematic's summing-node minimum moved
 from −0.159 V to −0.154 and −0.169 V (row at −0.15 V). The slow corner keeps a part of the step that follows neither the branch current nor
-the transconductance: the DAC limiters, whose current is set by the top sources, and the slowed
-top-plate switches are the suspects, and were not traced further here. The schematic gives
-198.8 ns against the extraction's 187.0 ns, a difference that was not traced.
+the transconductance.
+
+The error of integrator 1's output against its final value, read from the same schematic runs at
+ss_cold (step.txt of integ_step, first long integrate phase, in percent of the 0.3 V step), shows where
+the time goes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - time after p2 rises
+     - 20 ns
+     - 50 ns
+     - 75 ns
+     - 100 ns
+     - 125 ns
+     - 150 ns
+     - 175 ns
+     - 200 ns
+   * - drawn sizes
+     - −120.7
+     - −109.7
+     - −70.3
+     - −26.9
+     - −6.43
+     - −1.46
+     - −0.35
+     - −0.098
+   * - tail 1.5 times wider
+     - −114.1
+     - −88.2
+     - −49.6
+     - −17.7
+     - −3.23
+     - −0.57
+     - −0.13
+     - −0.047
+   * - recycling stage (first variant)
+     - −109.4
+     - −67.2
+     - −36.0
+     - −6.76
+     - −0.51
+     - −0.092
+     - −0.040
+     - −0.022
+
+The output first moves away from its target by about a fifth of the step while the sampled charge
+enters, then returns with a time constant of about 36 ns between 50 and 100 ns and ends in a tail of
+about 17 ns (drawn sizes), 13 ns (wider tail) and 10 ns (recycling stage). The return is far slower than
+the branch current could slew the output (about 2.5 V/us a side against some 10 V/us), and 1.25 times
+the branch current did not change it. With the DAC limiters doubled (ten NMOS and sixteen PMOS units a
+side, ``signoff sim --schematic`` of integ_step at ss_cold and ff_hot), the plate moved faster, the first
+excursion grew to 150 % of the step, the summing node fell to −0.25 V at both corners against the
+−0.15 V row, and integrator 1 settled in 185.0 ns at ss_cold, so the limiters are not what holds the
+step either. What sets the 36 ns return at ss_cold was not found in these runs.
 
 The plan's review (design review, G1 to G7) reached the same limits on a straw man built to the plan's
 numbers, and split the output flicker of that version: the mirror inputs 63 %, the mirror outputs 21 %,
@@ -192,7 +244,9 @@ Outcome
 
 The recycling folded cascode is not drawn. The drawn folded cascode stays, and the rows that it misses
 (settle_int1_target, charge_transfer_spread and the three crossing rows) stay in signoff/pending with
-these attempts among their records. A stage that does not put a fast NMOS mirror under a low-common-mode
-PMOS pair would keep the speed without the noise: for example a compensated output current boost during
-the first nanoseconds of the integrate phase, or a pair with its common mode moved up by a level-shifting
-input network. Either changes the integrators' plan beyond the OTA cell and has not been reviewed.
+these attempts among their records. The next step is to find what sets the 36 ns return at ss_cold,
+because neither more branch current, more transconductance from the same stage nor stronger limiters
+removes it, and only the recycling stage, which cannot be drawn here, came under 150 ns. A stage that
+does not put a fast NMOS mirror under a low-common-mode PMOS pair, for example a pair whose common mode
+is moved up by a level-shifting input network, would change the integrators' plan beyond the OTA cell
+and has not been reviewed.
