@@ -149,7 +149,7 @@ Three limits close in on the recycling mirror together, and no variant met all o
   best in-band noise that kept a bias point at every corner was 11.0 uV at tt and 11.7 uV at ss_hot
   (rB), against 9.7 and 10.6 uV now.
 - Headroom of the input half b. The input common mode is VSSA, so the pair's common source sits one
-  |Vgs| above ground: 0.95 to 0.99 V at 85 °C. The recycling node sits at the mirror's Vgs plus the
+  PMOS gate-source voltage above ground: 0.95 to 0.99 V at 85 °C. The recycling node sits at the mirror's Vgs plus the
   degeneration drop, which the small, fast mirrors make large (0.86 to 0.95 V at 85 °C). With 20 kohm
   the half b kept only 0.07 to 0.09 V (rC, rD), and with 40 kohm none (v6, whose OTA had no bias point at
   ss_hot). The degeneration is therefore held to about 0.1 V, where it no longer suppresses the flicker
