@@ -600,4 +600,4 @@ of CPU on 8 cores with nothing else running. Summed over its run folders, mod_dc
 four corners, offset 24.8, the model bench 16.5, mod_dc_neg 13.3, wake 9.4, vddd_off 8.3, the flow 4.7,
 comparator_offset 4.6 and every other bench under 3.2. Its 256-clock runs took 721 to 797 s of transient
 analysis each.
-
+A second clean-clone run, of commit 9862001 (documents only since), took 1223 s and 140.3 minutes of CPU.

@@ -111,7 +111,8 @@ bypass (the note on the conversion common mode); looser settings decided the com
 moved the common mode (the note on simulation time). That run of `.ci/run` took 1321 s of wall time and
 153.6 minutes of CPU (152.3 user, 1.4 system, from `times`) on 8 cores with nothing else running,
 against 30 minutes and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (61 of 63 rows met, the
-two others pending) and SIGNOFF PASS for ota. Summed over the run folders, the 256-clock runs took 67
+two others pending) and SIGNOFF PASS for ota. A second clean-clone run, of commit 9862001, which changed
+only documents since, took 1223 s and 140.3 minutes of CPU with the same verdicts. Summed over the run folders of the first, the 256-clock runs took 67
 minutes, the 30 offset samples 25, the model bench 17, wake 9 and vddd_off 8. The same script took 201.8
 minutes of CPU on the clean clone of commit 64f81eb, before the 256-clock runs used bypass and the
 charge-transfer, comparator-offset, integrator-step and vddd_off benches were made cheaper (the note on
