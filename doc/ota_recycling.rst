@@ -224,14 +224,25 @@ the time goes:
      - −0.022
 
 The output first moves away from its target by about a fifth of the step while the sampled charge
-enters, then returns with a time constant of about 36 ns between 50 and 100 ns and ends in a tail of
-about 17 ns (drawn sizes), 13 ns (wider tail) and 10 ns (recycling stage). The return is far slower than
-the branch current could slew the output (about 2.5 V/us a side against some 10 V/us), and 1.25 times
-the branch current did not change it. With the DAC limiters doubled (ten NMOS and sixteen PMOS units a
+enters, then returns from −110 to −27 % between 50 and 100 ns and ends in an exponential tail of about
+17 ns (drawn sizes), 13 ns (wider tail) and 10 ns (recycling stage). The return is slower than
+the branch current alone would slew an output with 1 pF or so on it, and 1.25 times the branch current
+did not change it. With the DAC limiters doubled (ten NMOS and sixteen PMOS units a
 side, ``signoff sim --schematic`` of integ_step at ss_cold and ff_hot), the plate moved faster, the first
 excursion grew to 150 % of the step, the summing node fell to −0.25 V at both corners against the
 −0.15 V row, and integrator 1 settled in 185.0 ns at ss_cold, so the limiters are not what holds the
-step either. What sets the 36 ns return at ss_cold was not found in these runs.
+step either.
+
+A hand run of the same schematic deck at ss_cold with signoff's netlist and spice initialisation,
+probing the summing nodes, the plates and the OTA's common source, shows what holds it. The plates
+take 75 to 125 ns to finish their 0.6 V steps (the one driven up through the PMOS limiter is the
+slower), and while they move the OTA's differential input reaches −134 mV at 30 ns, −167 mV at 50 ns
+and is still −85 mV at 90 ns. The input pair is driven well beyond its linear range for most of the
+return, so the output slews on the tail current, which in a folded cascode bounds the output current a
+side to half the tail's however large the branches are. A wider tail shortens only that part of the
+step, and the recycling stage,
+whose mirror sinks up to 5I, is fast for the same reason. A stage that raises its tail current while
+the input is overdriven (adaptive biasing) would attack this part directly.
 
 The plan's review (design review, G1 to G7) reached the same limits on a straw man built to the plan's
 numbers, and split the output flicker of that version: the mirror inputs 63 %, the mirror outputs 21 %,
@@ -244,9 +255,8 @@ Outcome
 
 The recycling folded cascode is not drawn. The drawn folded cascode stays, and the rows that it misses
 (settle_int1_target, charge_transfer_spread and the three crossing rows) stay in signoff/pending with
-these attempts among their records. The next step is to find what sets the 36 ns return at ss_cold,
-because neither more branch current, more transconductance from the same stage nor stronger limiters
-removes it, and only the recycling stage, which cannot be drawn here, came under 150 ns. A stage that
-does not put a fast NMOS mirror under a low-common-mode PMOS pair, for example a pair whose common mode
-is moved up by a level-shifting input network, would change the integrators' plan beyond the OTA cell
-and has not been reviewed.
+these attempts among their records. At ss_cold the step is held by the slew of the tail current
+while the plates move, and only the recycling stage, which cannot be drawn here, came under 150 ns. An
+input stage with adaptive biasing, whose tail current rises with a large differential input, keeps the
+folded cascode, its noise and its headroom at small signal and targets that slew. It is a new loop in
+the OTA, and has not been planned or reviewed.
