@@ -241,8 +241,14 @@ and is still −85 mV at 90 ns. The input pair is driven well beyond its linear 
 return, so the output slews on the tail current, which in a folded cascode bounds the output current a
 side to half the tail's however large the branches are. A wider tail shortens only that part of the
 step, and the recycling stage,
-whose mirror sinks up to 5I, is fast for the same reason. A stage that raises its tail current while
-the input is overdriven (adaptive biasing) would attack this part directly.
+whose mirror sinks up to 5I, is fast for the same reason. In a folded cascode the output a side can source at most its top
+source's current and sink at most its sink's current less that, so the slew is bounded by the tail,
+the top sources and the sinks together. A diagnostic run that switched on a second tail and a second
+fixed sink a side for the first 62 ns of each integrate phase, timed by the testbench's own sources
+and not by the clock generator, settled in 213.7 ns at ss_cold against 198.8 ns: with the top sources
+unchanged, the output still sourced only I, and the switching added its own disturbance. A stage that
+raises its tail and its top sources together while the input is overdriven (adaptive biasing with a
+class-AB top) would attack this part directly.
 
 The plan's review (design review, G1 to G7) reached the same limits on a straw man built to the plan's
 numbers, and split the output flicker of that version: the mirror inputs 63 %, the mirror outputs 21 %,
@@ -257,6 +263,6 @@ The recycling folded cascode is not drawn. The drawn folded cascode stays, and t
 (settle_int1_target, charge_transfer_spread and the three crossing rows) stay in signoff/pending with
 these attempts among their records. At ss_cold the step is held by the slew of the tail current
 while the plates move, and only the recycling stage, which cannot be drawn here, came under 150 ns. An
-input stage with adaptive biasing, whose tail current rises with a large differential input, keeps the
-folded cascode, its noise and its headroom at small signal and targets that slew. It is a new loop in
-the OTA, and has not been planned or reviewed.
+input stage with adaptive biasing, whose tail and top-source currents rise with a large differential
+input, keeps the folded cascode, its noise and its headroom at small signal and targets that slew. It
+is a new loop in the OTA, and has not been planned or reviewed.
