@@ -7,6 +7,7 @@ charge_transfer: integrator 1 charge per integrate phase over input and bit, at 
 .include ../circuits/srlatch.sp
 .include ../circuits/clockgen.sp
 .include ../circuits/bias.sp
+.include ../circuits/topdrive.sp
 .include ../circuits/integrator.sp
 
 .param vdd=1.8

@@ -7,6 +7,7 @@ integ_step: both integrators with clockgen, bias and quantiser, two integrate ph
 .include ../circuits/srlatch.sp
 .include ../circuits/clockgen.sp
 .include ../circuits/bias.sp
+.include ../circuits/topdrive.sp
 .include ../circuits/integrator.sp
 
 .param vdd=1.8

@@ -8,6 +8,7 @@
 .include ../circuits/srlatch.sp
 .include ../circuits/clockgen.sp
 .include ../circuits/bias.sp
+.include ../circuits/topdrive.sp
 .include ../circuits/modulator.sp
 
 .param vdd=1.8

@@ -7,6 +7,7 @@ offset: input-referred offset of integrator 1 with its switches, from its drift 
 .include ../circuits/srlatch.sp
 .include ../circuits/clockgen.sp
 .include ../circuits/bias.sp
+.include ../circuits/topdrive.sp
 .include ../circuits/integrator.sp
 
 .param vdd=1.8

@@ -7,7 +7,7 @@ vdd vdda 0 {vdd}
 vss vssa 0 0
 vpd pd 0 0
 xbias vdda vssa pd vbp vbpc vbnc vbn vbcm bias
-xdut vdda vssa inp inn outp outn cf vbp vbpc vbnc vbn ota
+xdut vdda vssa inp inn outp outn cf vbp vbpc vbnc vbn vbp vbp ota
 
 * 1 pF mim load on each output
 xloadp outp vssa sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36

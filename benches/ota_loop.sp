@@ -1,6 +1,7 @@
 * ota loop gain in the integrator networks by Tian's method, and dc gain over the output swing
 .include ../circuits/ota.sp
 .include ../circuits/bias.sp
+.include ../circuits/topdrive.sp
 .param cl2=0.125
 
 vdd vdda 0 {vdd}
@@ -8,8 +9,9 @@ vss vssa 0 0
 vpd pd 0 0
 xbias vdda vssa pd vbp vbpc vbnc vbn vbcm bias
 
-* network a: integrator 1, integrate phase
-xota_a vdda vssa ia_p ia_n oa_p oa_n cf_a vbp vbpc vbnc vbn ota
+* network a: integrator 1, integrate phase, top drive open
+xota_a vdda vssa ia_p ia_n oa_p oa_n cf_a vbp vbpc vbnc vbn gp_a gn_a ota
+xdrive_a vdda vssa ia_p ia_n vbn vssa gp_a gn_a topdrive
 vpa_p na_p oa_p dc 0 ac 0
 vpa_n na_n oa_n dc 0 ac 0
 ipa_p 0 oa_p dc 0 ac 0
@@ -30,14 +32,15 @@ cwa3 na_p 0 15f
 cwa4 na_n 0 15f
 cwa5 cf_a 0 15f
 
-* network b: integrator 1, sample phase
+* network b: integrator 1, sample phase, top gates refreshed
 * copy of network a's tail, drain held at its common source: the extracted ota renumbers its
 * devices, so the tail's own vdsat can't be probed
 xtailcopy cscopy vbp vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32
 vtailcopy cscopy csheld 0
 ecs csheld 0 vol='v(xota_a.cs)'
 
-xota_b vdda vssa ib_p ib_n ob_p ob_n cf_b vbp vbpc vbnc vbn ota
+xota_b vdda vssa ib_p ib_n ob_p ob_n cf_b vbp vbpc vbnc vbn gp_b gn_b ota
+xdrive_b vdda vssa ib_p ib_n vbn vdda gp_b gn_b topdrive
 vpb_p nb_p ob_p dc 0 ac 0
 vpb_n nb_n ob_n dc 0 ac 0
 ipb_p 0 ob_p dc 0 ac 0
@@ -56,8 +59,9 @@ cwb3 nb_p 0 15f
 cwb4 nb_n 0 15f
 cwb5 cf_b 0 15f
 
-* network c: integrator 2, integrate phase
-xota_c vdda vssa ic_p ic_n oc_p oc_n cf_c vbp vbpc vbnc vbn ota
+* network c: integrator 2, integrate phase, top drive open
+xota_c vdda vssa ic_p ic_n oc_p oc_n cf_c vbp vbpc vbnc vbn gp_c gn_c ota
+xdrive_c vdda vssa ic_p ic_n vbn vssa gp_c gn_c topdrive
 vpc_p nc_p oc_p dc 0 ac 0
 vpc_n nc_n oc_n dc 0 ac 0
 ipc_p 0 oc_p dc 0 ac 0
@@ -84,8 +88,9 @@ cwc3 nc_p 0 15f
 cwc4 nc_n 0 15f
 cwc5 cf_c 0 15f
 
-* network d: integrator 2, sample phase
-xota_d vdda vssa id_p id_n od_p od_n cf_d vbp vbpc vbnc vbn ota
+* network d: integrator 2, sample phase, top gates refreshed
+xota_d vdda vssa id_p id_n od_p od_n cf_d vbp vbpc vbnc vbn gp_d gn_d ota
+xdrive_d vdda vssa id_p id_n vbn vdda gp_d gn_d topdrive
 vpd_p nd_p od_p dc 0 ac 0
 vpd_n nd_n od_n dc 0 ac 0
 ipd_p 0 od_p dc 0 ac 0
@@ -111,6 +116,9 @@ rda_n ia_n da_n 1g
 eda_p da_p 0 vol='-0.5*(v(na_p)-v(na_n))'
 eda_n da_n 0 vol='0.5*(v(na_p)-v(na_n))'
 rfa cf_a fa 1g
+* the floating top gates' dc point: vbp, which the drive's refresh line copies
+rga_p gp_a vbp 1g
+rga_n gn_a vbp 1g
 efa fa 0 vol='v(vbcm)+10*((v(na_p)+v(na_n))/2-0.9)'
 rdb_p ib_p db_p 1g
 rdb_n ib_n db_n 1g
@@ -123,6 +131,9 @@ rdc_n ic_n dc_n 1g
 edc_p dc_p 0 vol='-0.5*(v(nc_p)-v(nc_n))'
 edc_n dc_n 0 vol='0.5*(v(nc_p)-v(nc_n))'
 rfc cf_c fc 1g
+* the floating top gates' dc point: vbp, which the drive's refresh line copies
+rgc_p gp_c vbp 1g
+rgc_n gn_c vbp 1g
 efc fc 0 vol='v(vbcm)+10*((v(nc_p)+v(nc_n))/2-0.9)'
 rdd_p id_p dd_p 1g
 rdd_n id_n dd_n 1g
@@ -131,8 +142,8 @@ edd_n dd_n 0 vol='0.5*(v(nd_p)-v(nd_n))'
 rfd cf_d fd 1g
 efd fd 0 vol='v(vbcm)+10*((v(nd_p)+v(nd_n))/2-0.9)'
 
-* gain over the output swing: an ideal servo forces the differential output to vset
-xota_g vdda vssa ig_p ig_n og_p og_n cf_g vbp vbpc vbnc vbn ota
+* gain over the output swing: an ideal servo forces the differential output to vset, top gates on vbp
+xota_g vdda vssa ig_p ig_n og_p og_n cf_g vbp vbpc vbnc vbn vbp vbp ota
 vset set 0 dc 0
 eig_p ig_p 0 vol='50*(v(set)-(v(og_p)-v(og_n)))'
 eig_n ig_n 0 vol='-50*(v(set)-(v(og_p)-v(og_n)))'

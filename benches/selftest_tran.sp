@@ -9,6 +9,7 @@ selftest_tran: whole modulator on transistors, its short port driven by the self
 .include ../circuits/srlatch.sp
 .include ../circuits/clockgen.sp
 .include ../circuits/bias.sp
+.include ../circuits/topdrive.sp
 .include ../circuits/modulator.sp
 
 .param vdd=1.8

@@ -9,6 +9,7 @@ vddd_off: logic supply switched off and back in power-down, SHORT driven by the 
 .include ../circuits/srlatch.sp
 .include ../circuits/clockgen.sp
 .include ../circuits/bias.sp
+.include ../circuits/topdrive.sp
 .include ../circuits/modulator.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

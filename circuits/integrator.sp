@@ -3,7 +3,8 @@
 * mim: 2 fF/um^2 on (w + 0.15) * (l + 0.15); top plate (c0) on the high-impedance node
 
 .subckt integrator_core vdda vssa sp sn outp outn vcm vbcm c1 c2 rst vbp vbpc vbnc vbn
-xota vdda vssa sn sp outp outn vcmfb vbp vbpc vbnc vbn ota
+xota vdda vssa sn sp outp outn vcmfb vbp vbpc vbnc vbn vbtp vbtn ota
+xtopdrive vdda vssa sn sp vbn c1 vbtp vbtn topdrive
 xcmfb vdda vssa outp outn vcm vbcm vcmfb c1 c2 cmfb
 
 * summing nodes to vssa in reset
@@ -31,37 +32,37 @@ xshort vdda vssa p1s bp bn bootsw
 * bootsw's boost charge and the pmos switch's gate swing land on the limiter's source instead.
 xnmirror gn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ eighth of the tail
 xndiode gn gn vrefn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitp1 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ five units: 1.25 times the top-source current, 0.71 at ss_cold with the switch drop (design review, D4)
-xnlimitp2 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitp3 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitp4 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitp5 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitn1 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitn2 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitn3 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitn4 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnlimitn5 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnlimitp1 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ five units of 1.25 diodes: 1.56 times the top-source current, which the top drive lets the ota follow; more drove the summing node below -0.15 v at ff_hot
+xnlimitp2 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitp3 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitp4 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitp5 bp gn xp vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitn1 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitn2 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitn3 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitn4 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnlimitn5 bn gn xn vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xdpn vdda vssa hn vrefn xp bootsw
 xdnn vdda vssa hp vrefn xn bootsw
 
 xpmirror gp vbn vssa vssa sky130_fd_pr__nfet_01v8 w=3.6 l=8 ad=1.04 as=1.04 pd=7.78 ps=7.78    $ quarter of a fixed sink
 xpdiode gp gp vrefp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ own well on vrefp: with its body at vdda a pfet has no headroom under 1.2 V at ss_cold
-xplimitp1 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ eight units: twice the top-source current, 0.66 at ss_cold with the switch drop (design review, D4)
-xplimitp2 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitp3 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitp4 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitp5 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitp6 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitp7 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitp8 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn1 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn2 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn3 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn4 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn5 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn6 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn7 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xplimitn8 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xplimitp1 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ eight units of 2.5 diodes: five times the top-source current, for the side that was slower at ss_cold; its kick is positive and harmless
+xplimitp2 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitp3 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitp4 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitp5 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitp6 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitp7 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitp8 bp gp yp vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn1 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn2 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn3 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn4 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn5 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn6 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn7 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xplimitn8 bn gp yn vrefp sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xdpp yp hpb vrefp vdda sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.6 ps=20.6    $ 1.4 kohm at ss_cold; 0.18 um against leakage in power-down
 xdnp yn hnb vrefp vdda sky130_fd_pr__pfet_01v8 w=10 l=0.18 ad=2.9 as=2.9 pd=20.6 ps=20.6
 

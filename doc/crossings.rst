@@ -143,282 +143,323 @@ Results
 -------
 
 Every figure comes from transistors, with the OTA simulated from its extracted layout and every other
-block from its schematic, as in the sign-off run. The two right-hand columns are the passive crossings of the table above for that
-bench.
+block from its schematic, as in the sign-off run. Each bench has its own table, with the three crossed
+corners first and then its passive crossings from the table above. doc/crossings_table.py wrote the
+tables from the run folders of ``make crossings``.
+
+**ota_loop**
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 20 12 10 10 10 13 13
 
-   * - bench
-     - row
+   * - row
      - limit
      - ss_cold_high
      - ff_hot_low
      - ff_cold_high
-     - slow, low passives
-     - fast, high passives
-   * - ota_loop
-     - pm_int1_sample
+     - ss_lowrc_cold_low
+     - ss_lowrc_hot_low
+     - ff_highrc_hot_low
+   * - pm_int1_sample
      - ≥ 55 deg
-     - 78.85
-     - 78.84
-     - 75.84
-     - 77.41
-     - 80.28
-   * - ota_loop
-     - pm_int1_integrate
+     - 89.21
+     - 89.82
+     - 85.81
+     - 87.48
+     - 91.9
+     - 90.91
+   * - pm_int1_integrate
      - ≥ 55 deg
-     - 85.22
-     - 85.27
-     - 83.42
-     - 84.43
-     - 86.07
-   * - ota_loop
-     - pm_int2_sample
+     - 83.81
+     - 83.92
+     - 82.01
+     - 82.92
+     - 84.12
+     - 84.84
+   * - pm_int2_sample
      - ≥ 55 deg
-     - 79.85
-     - 80.24
-     - 77.83
-     - 79.11
-     - 81
-   * - ota_loop
-     - pm_int2_integrate
+     - 90
+     - 90.52
+     - 87.44
+     - 88.72
+     - 92.35
+     - 91.29
+   * - pm_int2_integrate
      - ≥ 55 deg
-     - 85.42
-     - 85.41
-     - 84.02
-     - 84.75
-     - 86.07
-   * - ota_loop
-     - cm_pm_int1
+     - 84.57
+     - 84.62
+     - 83.33
+     - 83.95
+     - 84.7
+     - 85.25
+   * - cm_pm_int1
      - ≥ 45 deg
-     - 82.73
-     - 84.31
-     - 82.77
-     - 83.99
-     - 83.23
-   * - ota_loop
-     - cm_pm_int2
+     - 81.03
+     - 82.43
+     - 80.7
+     - 81.22
+     - 82.53
+     - 82.54
+   * - cm_pm_int2
      - ≥ 45 deg
-     - 80.28
-     - 82.07
-     - 80.52
-     - 81.68
-     - 80.82
-   * - ota_loop
-     - ota_gain_over_swing
+     - 76.87
+     - 78.05
+     - 76.36
+     - 77.02
+     - 78.14
+     - 78.15
+   * - ota_gain_over_swing
      - ≥ 60 dB
      - 67.91
      - 57.21
      - 69.87
      - 65.09
+     - 53.83
      - 62.73
-   * - ota_loop
-     - tail_headroom
+   * - tail_headroom
      - ≥ 50 mV
      - 632.3
      - 362.8
      - 623.5
      - 240.5
+     - 324.7
      - 420.2
-   * - bootsw_ron
-     - bootsw_on_resistance
+
+**bootsw_ron**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_lowrc_hot_low
+     - ff_highrc_cold_high
+   * - bootsw_on_resistance
      - ≤ 5000 ohm
      - 830.6
      - 1383
      - 640
      - 2293
      - 591.7
-   * - bootsw_ron
-     - bootsw_gate_stress
+   * - bootsw_gate_stress
      - ≥ 0 V
      - 0.2756
      - 0.2956
      - 0.3324
      - 0.3033
      - 0.2465
-   * - bootsw_ron
-     - bootsw_gate_stress_step
+   * - bootsw_gate_stress_step
      - ≥ 0 V
      - 0.05754
      - 0.08376
      - 0.1312
      - 0.1082
      - 0.05403
-   * - comparator
-     - comparator_decision
+
+**comparator**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_lowrc_cold_low
+     - ff_highrc_hot_high
+   * - comparator_decision
      - ≤ 30 ns
-     - 1.767
-     - 1.252
-     - 0.9659
-     - 2.786
-     - 1.004
-   * - comparator
-     - dac_select_exclusive
+     - 1.418
+     - 1.296
+     - 0.9588
+     - 2.053
+     - 0.9739
+   * - dac_select_exclusive
      - ≤ 0.1 V
      - 7.283e-06
      - 7.485e-06
-     - 3.314e-06
+     - 3.313e-06
      - 4.822e-06
-     - 8.697e-06
-   * - clock_phases
-     - nonoverlap_min
+     - 8.695e-06
+
+**clock_phases**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_lowrc_hot_high
+     - ff_highrc_cold_low
+   * - nonoverlap_min
      - ≥ 4 ns
      - 7.42
      - 5.518
      - 4.443
      - 4.906
      - 8.634
-   * - clock_phases
-     - nonoverlap_max
+   * - nonoverlap_max
      - ≤ 10 ns
      - 7.467
      - 5.564
      - 4.477
      - 4.937
      - 8.672
-   * - clock_phases
-     - phase_width_p1
+   * - phase_width_p1
      - ≥ 225 ns
      - 239.7
      - 242.6
      - 243.9
      - 243.5
      - 237.6
-   * - clock_phases
-     - phase_width_p2
+   * - phase_width_p2
      - ≥ 225 ns
      - 238.6
      - 241.6
      - 243
      - 242.6
      - 236.3
-   * - clock_phases
-     - wake_release
-     - 2.0 to 2.5 us
+   * - wake_release
+     - 2 to 2.5 us
      - 2.151
      - 2.151
      - 2.151
      - 2.151
      - 2.151
-   * - clock_phases
-     - clock_pd_current
+   * - clock_pd_current
      - ≤ 0.4 uA
-     - 0.1402
+     - 0.1401
      - 0.1236
-     - 0.151
-     - 0.1477
-     - 0.1115
-   * - bias_start
-     - bias_start_ramp
+     - 0.1509
+     - 0.1476
+     - 0.1114
+
+**bias_start**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_lowrc_cold_low
+     - ff_highrc_hot_high
+   * - bias_start_ramp
      - 0.95 to 1.05
      - 1
      - 1
      - 1
      - 1
      - 1
-   * - bias_start
-     - bias_start_pd
+   * - bias_start_pd
      - 0.95 to 1.05
      - 1
      - 1
      - 1
      - 1
      - 1
-   * - bias_start
-     - bias_settle
+   * - bias_settle
      - ≤ 1.5 us
-     - 1.036
-     - 1.074
-     - 0.8743
-     - 1.205
-     - 1.091
-   * - integ_step
-     - settle_int1
+     - 0.7611
+     - 0.9876
+     - 0.7198
+     - 0.8526
+     - 1.278
+
+**integ_step**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_cold_high
+     - ff_hot_low
+     - ff_cold_high
+     - ss_lowrc_cold_low
+     - ff_highrc_hot_low
+   * - settle_int1
      - ≤ 200 ns
-     - 205.1
-     - 106.4
-     - 108.6
-     - 132.3
-     - 159.5
-   * - integ_step
-     - settle_int2
+     - 166.1
+     - 92.02
+     - 87.19
+     - 110.4
+     - 129.2
+   * - settle_int2
      - ≤ 200 ns
-     - 105
-     - 68.8
-     - 62.23
-     - 72.22
-     - 103.2
-   * - integ_step
-     - summing_node_min
+     - 95.27
+     - 59.76
+     - 54.18
+     - 66.91
+     - 84.35
+   * - summing_node_min
      - ≥ -0.15 V
-     - -0.1209
-     - -0.1075
-     - -0.1173
-     - -0.1022
-     - -0.1142
-   * - integ_step
-     - top_plate_min
+     - -0.09696
+     - -0.08537
+     - -0.09256
+     - -0.08595
+     - -0.09056
+   * - top_plate_min
      - ≥ -0.15 V
-     - -0.1282
-     - -0.122
-     - -0.1225
-     - -0.1054
-     - -0.1251
-   * - integ_step
-     - settle_int1_target
+     - -0.1192
+     - -0.1137
+     - -0.1226
+     - -0.09736
+     - -0.1161
+   * - settle_int1_target
      - ≤ 150 ns
-     - 205.1
-     - 106.4
-     - 108.6
-     - 132.3
-     - 159.5
-   * - integ_step
-     - settle_int2_target
+     - 166.1
+     - 92.02
+     - 87.19
+     - 110.4
+     - 129.2
+   * - settle_int2_target
      - ≤ 150 ns
-     - 105
-     - 68.8
-     - 62.23
-     - 72.22
-     - 103.2
+     - 95.27
+     - 59.76
+     - 54.18
+     - 66.91
+     - 84.35
+
 
 Misses
 ------
 
-**Integrator 1 settling at ss_cold_high.** Integrator 1 takes 205 ns against the specification's
-200 ns, where it takes 186 ns at ss_cold (1.62 V) in a single integ_step run on the same circuits.
-Its summing node dips to -0.121 V against -0.080 V at ss_cold, so the plates move faster at 1.98 V.
-The VREFN select bootsw sits in the source of each NMOS limiter, and its on-resistance is lower at
-the higher supply (0.74 to 0.83 kOhm at ss_cold_high in bootsw_ron), so the limiter comes closer to
-its nominal 1.25 times the OTA's top-source current (design review, D4) while the OTA has its least
-current. The same run misses the project's 150 ns target there and at ff_highrc_hot_low (159 ns).
-The case stands in signoff/pending.
+**Integrator 1 settling at ss_cold_high.** With the class-AB top drive (note on the class-AB drive of
+the OTA's top sources) integrator 1 settles in 166.1 ns at ss_cold_high, within the specification's
+200 ns, where the drawn folded cascode before it took 205 ns. The project's 150 ns target, set for the
+locked corners, is missed there. The case stands in signoff/pending as that target's crossing.
 
-**OTA gain at ff_hot_low.** The gain over the +-0.23 V swing is 57.2 dB against the project's 60 dB,
-where ff_hot (1.98 V) gives 62.3 dB in a single ota_loop run on the same circuits and ff_highrc_hot_low (1.62 V, high
-passives) 62.7 dB here. The loss needs both the low supply and the larger current that low
-resistors set in the bias core (bias_start draws 40.6 uA of bias supply at ff_hot_low). The drawn
-OTA's 8 um long sinks and its PMOS cascodes leave saturation at the ends of the swing (note on the
-OTA swing at higher current). The case stands in signoff/pending.
-
-**OTA gain at ss_lowrc_hot_low.** The table's run did not take ota_loop to this corner. A later
-run on the same netlist (note on the crossing attempts) gives 53.8 dB there, below the ff_hot_low
-figure, for the same reason: the current of low resistors at 85 C and 1.62 V. `make crossings` now
-runs ota_loop at this corner as well, and the case stands in signoff/pending.
+**OTA gain at ff_hot_low and ss_lowrc_hot_low.** The gain over the +-0.23 V swing is 57.2 dB at
+ff_hot_low and 53.8 dB at ss_lowrc_hot_low against the project's 60 dB, where ff_hot (1.98 V) gives
+62.3 dB and ss_hot 60.8 dB in single ota_loop runs on the same circuits. The loss needs both the low
+supply and the larger current that low resistors set in the bias core. The top sources and PMOS
+cascodes leave saturation at the high end of the swing, and the sinks at the low end (note on the OTA
+swing at higher current). The bench reads this gain with the top gates on vbp, the hold phase's DC
+state, because a DC sweep can't hold the integrate phase's floating gates; in the integrate phase the
+top drive adds to the transconductance but not to the output resistance. Both cases stand in
+signoff/pending.
 
 Three recorded attempts on each of these misses are in the note on the crossing attempts. The only
 changes that met a row used a diffusion resistor in the bias core, which is not among the devices that
 the specification allows.
 
-Every other row is met at every crossing, the summing-node and top-plate minima among them (-0.102
-to -0.128 V).
+Every other row is met at every crossing, the summing-node and top-plate minima among them (-0.085
+to -0.123 V).
 
 Run
 ---
 
-The table comes from one run of ``make crossings``, which calls ``signoff sim
+The tables come from one run of ``make crossings``, which calls ``signoff sim
 signoff/crossings/crossings.toml BENCH --corner CORNERS -j 5`` for each bench after ``make extract``,
-on the working tree just before commit f32f177, whose circuits and benches that commit holds unchanged. It took 3 minutes
-31 seconds of wall time on 8 cores. The comparisons with ss_cold and ff_hot above are single runs of
-integ_step and ota_loop at those corners on the same circuits.
+on the working tree of the commit that added the top drive, whose circuits and benches that commit holds
+unchanged. It took about five minutes of wall time on 8 cores, with two other simulations beside it.

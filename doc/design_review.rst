@@ -413,3 +413,73 @@ stage was not built.
      - high
      - None found; the recycling folded cascode is not drawn, and the misses stay pending.
      - the note on the recycling folded cascode
+
+Review of the class-AB top drive
+--------------------------------
+
+The top drive (note on the class-AB drive of the OTA's top sources) was planned to speed integrator 1
+at ss_cold: each top source's gate coupled through 0.6 pF to the opposite-going OTA input, refreshed
+while c1 is high, and the DAC limiters widened. The plan and a schematic prototype were read against
+the specification by a reviewer who had no part in them, with ngspice decks of the reviewer's own built
+from the prototype's run decks (loop gain by Tian's method, the whole-modulator wake, bias_start with
+the drive in its wake-hold state, charge transfer, the switch's resistance) at the four locked corners
+and five crossings. In the prototype the gates were refreshed from the bias core's vbp through a
+transmission gate. The cases T1 to T6 are the reviewer's; the fixes were made before the drive was
+drawn into the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - In power-down the gates sit at VDDA and the summing nodes at VSSA, so the four coupling
+       capacitors hold about 1.3 V each, and at wake the core's vbp had to remove about 3 pC.
+       bias_settle with the drive in its wake-hold state was 1.66, 2.00, 2.06 and 1.42 us at tt,
+       ss_cold, ss_hot and ff_hot against 1.5 us (0.78 to 1.51 us without it), and vbp was still
+       2.3 to 3.8 mV low 1.5 us after power-down.
+     - high
+     - Each drive refreshes from its own line: a PMOS diode at top-source density (half a top source)
+       fed by two sink fingers on vbn. bias_start now holds both drives in their wake-hold state and
+       reads a copy of a top source on a refreshed gate; bias_settle is 1.02, 0.94, 1.17 and 0.80 us.
+     - bias_start (bias_settle)
+   * - T2
+     - The benches passed the OTA eleven nodes and the layout's port list had eleven, so the runs and
+       LVS would fail; tying the new ports to vbp would hide the drive (integrate-phase crossover 13.0
+       against 17.3 MHz, and cb halves the hold-phase crossover).
+     - medium
+     - ota_loop and model_ota hold a drive in every network, open (c1 low, gates on 1 Gohm) in the
+       integrate phase and refreshing in the hold phase; bias_start as in T1; ota_alone and the gain
+       servo keep the gates on vbp, the DC state. The layout carries vbtp and vbtn as ports, and the
+       model draws the gates' sampled charge as white noise (model_ota measures it).
+     - ota_loop, noise, bias_start; LVS of signoff/ota.toml
+   * - T3
+     - With the refresh on the core's vbp, vbp moved −3.8 to +1.5 mV each clock at ss_cold and −6.0 to
+       +1.0 mV at ff_hot (±0.2 mV without the drive), and sat 10 to 14 mV low through the first p1 after
+       the release.
+     - low
+     - The refresh line of T1 keeps these kicks off vbp.
+     - integ_step, wake
+   * - T4
+     - The plan's noise formula was off: the sampled charge refers to the input as gm(top) / (gm(pair) +
+       k gm(top)), 35 to 43 uV differential a clock and 1.1 to 1.4 uV in band, so "no worse than now"
+       needs the lower OTA noise of the integrate phase to be shown.
+     - low
+     - The model draws the measured term under the kT/C effect; the noise bench gives the in-band
+       noise with it (datasheet).
+     - noise bench (inband_noise)
+   * - T5
+     - The PMOS half of the refresh switch conducts 8e-16 to 8.8e-6 S against 4.3e-4 to 8.4e-4 S for the
+       NMOS (vbp 0.31 to 0.77 V); it added only c1b feedthrough and load on c1.
+     - low
+     - NMOS switches alone. In power-down the line floats towards VDDA and the PMOS cascodes, whose
+       gate line is pulled to VDDA, hold the top sources off.
+     - wake (pd_current)
+   * - T6
+     - The limiter comments gave the old ratios, and the gate nodes had no wire load.
+     - low
+     - Comments give 1.56 and 5 times a top-source current; 5 fF on each gate and on the line.
+     - none

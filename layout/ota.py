@@ -39,8 +39,8 @@ class Array:
 # common-mode array is mirrored against the sink array so that each side has one part on the ends.
 ARRAYS = {
     "source": Array("pfet", 4.0, 2.0, "vdda", "vdda", (3, 3), "tpnttnpt",
-                    {"t": Device("xtail", "cs", "vbp", 8), "p": Device("xtopp", "tp", "vbp", 4),
-                     "n": Device("xtopn", "tn", "vbp", 4)}),
+                    {"t": Device("xtail", "cs", "vbp", 8), "p": Device("xtopp", "tp", "vbtp", 4),
+                     "n": Device("xtopn", "tn", "vbtn", 4)}),
     "pcascp": Array("pfet", 7.0, 0.5, "tp", "vdda", (0, 0), "p", {"p": Device("xpcascp", "outp", "vbpc", 2)}, False),
     "pcascn": Array("pfet", 7.0, 0.5, "tn", "vdda", (0, 0), "n", {"n": Device("xpcascn", "outn", "vbpc", 2)}, False),
     "pair": Array("pfet", 6.0, 1.0, "cs", "cs", (4, 4), "abbaabba",
@@ -56,10 +56,10 @@ ARRAYS = {
 # floorplan, top row first, and the side of the block where each net runs vertically
 ROWS = [["source"], ["pcascp", "pcascn"], ["pair"], ["ncascp", "ncascn"], ["sink"], ["cm"]]
 SIDES = {"vdda": "left", "cs": "left", "tp": "left", "outp": "left", "fp": "left", "inp": "left", "vbp": "left",
-         "vbnc": "left", "vcmfb": "left",
+         "vbnc": "left", "vcmfb": "left", "vbtp": "left",
          "vssa": "right", "tn": "right", "outn": "right", "fn": "right", "inn": "right", "vbpc": "right",
-         "vbn": "right"}
-PORTS = ["vdda", "vssa", "inp", "inn", "outp", "outn", "vcmfb", "vbp", "vbpc", "vbnc", "vbn"]
+         "vbn": "right", "vbtn": "right"}
+PORTS = ["vdda", "vssa", "inp", "inn", "outp", "outn", "vcmfb", "vbp", "vbpc", "vbnc", "vbn", "vbtp", "vbtn"]
 
 # layers
 NWELL, DIFF, TAP, POLY, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (95, 20)

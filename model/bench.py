@@ -36,7 +36,9 @@ COMPARATOR_SEEDS = (11, 12, 13)
 DC_INPUT = 0.45 * modulator.FULL_SCALE
 # the comparator bench shows a decision at 1 mV, so a bit against integrator 2's sign beyond that is wrong
 DECISION_MARGIN = 1e-3
-CELLS = ("ota", "cmfb", "bootsw", "bootref", "strongarm", "srlatch", "clockgen", "bias")
+# model_ota's probe of the top gates, between their 1 gohm corner and the loops' bandwidth
+GATE_FREQUENCY = 100e3
+CELLS = ("ota", "topdrive", "cmfb", "bootsw", "bootref", "strongarm", "srlatch", "clockgen", "bias")
 
 # the ADC's figures through the decimator
 SNDR_RATIO = 256
@@ -118,18 +120,38 @@ def temperature():
 def noise_parameters(folder):
     """The ota's gain and noise and the comparator's noise."""
     found = {}
-    simulate(deck("benches/model_ota.sp", folder, "model_ota"), 20)
+    log = simulate(deck("benches/model_ota.sp", folder, "model_ota"), 20)
     found["gain"] = parameters.gain_table(folder / "gain.txt")
     for integrator in (1, 2):
         white, frequencies, flicker, floor, bandwidth = parameters.ota_noise(folder / f"noise_int{integrator}.txt", CLOCK_RATE)
         found[f"ota{integrator}"] = (white, frequencies, flicker)
         found[f"ota{integrator}_floor"] = floor
         found[f"ota{integrator}_bandwidth"] = bandwidth
+        found[f"gates{integrator}"] = gate_noise(log, integrator)
 
     log = simulate(deck("benches/model_comparator.sp", folder, "model_comparator"), 10)
     decide_ns = parameters.printed(log, "decide_ns")
     found["comparator_noise"] = parameters.comparator_noise(folder / "comparator_noise.txt", decide_ns)
     return found
+
+
+def gate_noise(log, integrator):
+    """Input-referred rms per clock of the kT/C that the refresh leaves on the two top gates.
+
+    A unit current into one floating gate at GATE_FREQUENCY is a charge of 1 / omega; the gate's own
+    voltage gives its capacitance, and the output against the output for a unit input refers the charge
+    to the input. The two gates' draws are independent.
+    """
+    omega = 2 * np.pi * GATE_FREQUENCY
+    input_out = parameters.printed(log, f"input_out{integrator}")
+    gate_out = parameters.printed(log, f"gate_out{integrator}")
+    gate_volts = parameters.printed(log, f"gate_v{integrator}")
+    if min(input_out, gate_out, gate_volts) <= 0:
+        raise BenchError(f"integrator {integrator}: the top-gate transfer is zero or negative")
+    capacitance = 1 / (omega * gate_volts)
+    per_charge = gate_out / input_out * omega
+    kelvin = temperature() + 273.15
+    return float(np.sqrt(2 * modulator.BOLTZMANN * kelvin * capacitance) * per_charge)
 
 
 def block_parameters(folder, with_charge):
@@ -170,10 +192,15 @@ def noises(found, clocks, seed, kinds):
         drawn[f"ota{integrator}_white"] = noise.white(white, clocks, rng)
         drawn[f"ota{integrator}_flicker"] = noise.shaped(frequencies, flicker, clocks, CLOCK_RATE, rng)
     drawn["comparator"] = noise.white(found["comparator_noise"], clocks, rng)
+    for integrator in (1, 2):
+        drawn[f"gates{integrator}"] = noise.white(found[f"gates{integrator}"], clocks, rng)
     if "ktc" in kinds:
         sequences.update(sampled1=drawn["sampled1"], sampled2=drawn["sampled2"], dac2=drawn["dac2"])
     for integrator in (1, 2):
         total = np.zeros(clocks)
+        # the top gates' sampled charge acts at the ota input through the integrate phase
+        if "ktc" in kinds:
+            total = total + drawn[f"gates{integrator}"]
         if "ota_thermal" in kinds:
             total = total + drawn[f"ota{integrator}_white"]
         if "ota_flicker" in kinds:
@@ -248,6 +275,7 @@ def run_model(folder):
     for integrator in (1, 2):
         say(f"ota{integrator}_white_nv", found[f"ota{integrator}_floor"] * 1e9)
         say(f"ota{integrator}_white_uv_rms", found[f"ota{integrator}"][0] * 1e6)
+        say(f"top_gates{integrator}_uv_rms", found[f"gates{integrator}"] * 1e6)
     say("comparator_noise_uv", found["comparator_noise"] * 1e6)
     say("comparator_offset_mv", max(found["comparator_offsets"], key=abs) * 1e3)
     say("step2_error_ppm", found["step2"] * 1e6)
@@ -377,6 +405,7 @@ def run_noise(folder):
     say("inband_noise_uv", 1e6 * signal_rms / 10 ** (snr / 20))
     for integrator in (1, 2):
         say(f"ota{integrator}_white_nv", found[f"ota{integrator}_floor"] * 1e9)
+        say(f"top_gates{integrator}_uv_rms", found[f"gates{integrator}"] * 1e6)
     frequencies, flicker = found["ota1"][1], found["ota1"][2]
     say("ota1_flicker_nv_100hz", float(np.interp(100.0, frequencies, flicker)) * 1e9)
 

@@ -14,6 +14,9 @@ SINK_PART_A = 10e-6
 PAIR_AREA_UM2 = 48.0
 SINK_AREA_UM2 = 230.0
 SUPPLY_COLD_V = 1.62
+COUPLING_RATIO = 3.7
+MIM_F_PER_UM2 = 2e-15
+MIM_EDGE_UM = 0.15
 
 
 def even_up(width):
@@ -46,7 +49,7 @@ def main():
     # tail and top sources share vbp, so one density
     tail_width = even_up(width_for(tables[1], "pfet_01v8", 2.0, 11.0, TAIL_A))
     tail, tail_cold = report("tail", "pfet_01v8", tail_width, 2.0, 4, TAIL_A, tables, "gm/id 11 at ss_cold")
-    report("top", "pfet_01v8", tail_width // 2, 2.0, 2, BRANCH_A, tables, "half the tail")
+    top, _ = report("top", "pfet_01v8", tail_width // 2, 2.0, 2, BRANCH_A, tables, "half the tail")
     headroom = SUPPLY_COLD_V - pair_cold["vgs"] - tail_cold["vdsat"]
     print(f"       tail vsd - vdsat at ss_cold about {headroom * 1e3:.0f} mV, common source {pair_cold['vgs']:.2f} V")
 
@@ -57,6 +60,11 @@ def main():
     # each sink is two equal parts (vbn and vcmfb), 4 fingers of 3.6 um at l = 8 um
     part_width = round(SINK_AREA_UM2 / 2 / 8.0 / 0.4) * 0.4
     report("sink", "nfet_01v8", round(part_width, 1), 8.0, 4, SINK_PART_A, tables, "half of 230 um2 for flicker noise")
+    # top drive: cb about 3.7 times a top source's gate, so that three quarters of an input step reaches it;
+    # at twice the gate integrator 1 settled 5 ns slower at ss_cold on the schematic, at 5.5 times 2 ns faster
+    top_gate = top["cgg_per_w"] * (tail_width // 2)
+    side = math.sqrt(COUPLING_RATIO * top_gate / MIM_F_PER_UM2) - MIM_EDGE_UM
+    print(f"cb     mim w=l={side:.1f} | {COUPLING_RATIO * top_gate * 1e15:.0f} fF against a top gate of {top_gate * 1e15:.0f} fF")
     print("the bias runs every current about 1.6 times these in the netlist at tt, for settling at ss_cold (size_bias.py)")
     return 0
 

@@ -1,0 +1,133 @@
+Class-AB drive of the OTA's top sources
+=======================================
+
+Both integrators use the folded cascode of circuits/ota.sp: a PMOS input pair whose common mode sits at
+VSSA, NMOS folding sinks split into a fixed half on vbn and a half on the CMFB's vcmfb, NMOS and PMOS
+cascodes, and two PMOS top sources. The top sources no longer share the tail's vbp. Each takes its gate
+from a port (vbtp on the outp side, vbtn on the outn side), and the top drive (circuits/topdrive.sp), one
+per integrator beside the CMFB, sets those gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+     - role
+   * - xcbp, xcbn
+     - MIM 17.2 by 17.2 um, 0.6 pF
+     - couple the OTA's inn input to vbtp and its inp input to vbtn
+   * - xlinediode
+     - PMOS w = 8, l = 2 um, two fingers
+     - the refresh line vbt, a copy of vbp at top-source density
+   * - xlinesink
+     - NMOS w = 7.2, l = 8 um, two fingers on vbn
+     - half a top source's current (8 uA at tt)
+   * - xrnp, xrnn
+     - NMOS w = 1, l = 0.15 um
+     - refresh the gates from vbt while c1 is high
+
+The clock generator drives c1 high in the hold phase (p1), through the wake's reset hold (where c1 is p1
+or p2) and in power-down. The gates therefore sit on vbt, which equals vbp, whenever the integrators
+hold, and float only in the integrate phase (p2) and the non-overlap gaps. While they float
+they follow the opposite-going input through the capacitive divider of cb and the top source's gate,
+so about three quarters of each input step reaches them. When inp falls, which drives outn up through
+the pair, the outn top source's gate falls and its current rises, and the outp top source's gate rises
+and its current falls, which lets outp sink more. The output current a side is then no longer held to
+one branch current, and the transconductance in the integrate phase rises by about a third without any
+added quiescent current. The bias replica that sets VBCM needs no change, because the top gates sit on
+a copy of vbp in every hold phase.
+
+The refresh line is the drive's own, not the bias core's vbp. In power-down the gates follow the line
+towards VDDA while the summing nodes sit at VSSA, so at wake the four coupling capacitors must lose about
+3 pC. Taken from vbp, that charge held the bias 0.5 us past its 1.5 us settling row, and each refresh
+kicked vbp by several millivolts (design review, T1 and T3). The line's sink moves both gates of its
+drive within about 0.3 us and costs 8 uA a drive at tt. Its noise and its mismatch against vbp reach
+both gates of a drive alike, so they move only the common mode, which the CMFB removes. vbt lies between
+0.3 and 0.8 V while converting, where an NMOS switch conducts at every corner. In power-down the line
+floats up to within a threshold of VDDA, and the PMOS cascodes, whose gate line is pulled to VDDA, keep
+the top sources off.
+
+The refresh leaves a kT/C charge on each gate that changes every clock. The model bench measures it
+(model_ota.sp drives a unit current into each floating gate at 100 kHz and compares the output with
+the output for a unit input) and draws it as white noise at the OTA input under the kT/C effect. A bias
+resistor in place of the switches would put its own 4kTR in band: at 10 Mohm about 175 nV/rtHz at the
+input.
+
+Integrator 1's DAC limiters were widened with the drive. The PMOS limiters (to VREFP, the plate that
+was slower at ss_cold) carry five times a top-source current, and the NMOS limiters (to VREFN, whose
+falling plate pulls the summing node negative) 1.56 times. The limiters draw no quiescent current, so
+only their mirror ratios changed.
+
+Schematic runs
+--------------
+
+Each variant was written into a working copy and run through ``signoff sim --schematic`` of integ_step,
+with the gates refreshed from vbp through a transmission gate (the prototype that was reviewed).
+The drawn folded cascode settled in 198.8 ns at ss_cold on the schematic (the note on the recycling
+folded cascode). Settling is integrator 1's step to 0.1 %; the summing node and top plate are the
+minima of the bench's two integrators.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cb
+     - NMOS / PMOS limiters against the drawn widths
+     - settle_int1 at ss_cold
+     - settle_int1 at ff_hot
+     - summing node, top plate at ff_hot
+   * - 0.3 pF
+     - 1 / 1
+     - 175.5 ns
+     - not run
+     - not run
+   * - 0.6 pF
+     - 1 / 1
+     - 170.7 ns
+     - not run
+     - not run
+   * - 0.6 pF
+     - 2 / 2
+     - 149.2 ns
+     - 80.6 ns
+     - −0.176, −0.187 V
+   * - 0.6 pF
+     - 1.5 / 1.5
+     - 156.4 ns
+     - 81.1 ns
+     - −0.156, −0.165 V
+   * - 0.9 pF
+     - 2 / 2
+     - 147.3 ns
+     - 79.4 ns
+     - −0.166, −0.177 V
+   * - 0.6 pF
+     - 1 / 2
+     - 155.7 ns
+     - 87.8 ns
+     - −0.106, −0.125 V
+   * - 0.6 pF
+     - 1.25 / 2.5
+     - 146.8 ns
+     - 84.0 ns
+     - −0.117, −0.132 V
+   * - 0.9 pF
+     - 1 / 2.5
+     - 154.5 ns
+     - 89.6 ns
+     - −0.100, −0.127 V
+   * - 0.6 pF
+     - 1.5 / 3
+     - 144.7 ns
+     - 83.3 ns
+     - −0.128, −0.137 V
+   * - 0.9 pF
+     - 1.25 / 3
+     - 145.4 ns
+     - 84.6 ns
+     - −0.107, −0.135 V
+
+Limiters that deliver more than the OTA can follow pull the summing node below the project's −0.15 V,
+so the NMOS side, whose kick is negative, was kept near its drawn width. The netlist takes the row of
+0.6 pF with 1.25 and 2.5 times the limiters. With the top drive crossed (each gate on the input of its
+own side) the drive feeds back positively and integrator 1 runs away (835 ns at tt, its output at
+−1.43 V), which the planted fault topdrive_crossed uses.
