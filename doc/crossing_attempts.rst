@@ -175,3 +175,16 @@ the devices that the specification allows for the circuits (nfet_01v8, pfet_01v8
 res_high_po), and neither closes the gain row at ss_lowrc_hot_low. Both crossing rows and the gain at
 ss_lowrc_hot_low therefore stay in signoff/pending with the figures of the netlist, and
 `make crossings` now runs ota_loop at ss_lowrc_hot_low as well.
+
+With the class-AB top drive
+---------------------------
+
+The top drive (note on the class-AB drive of the OTA's top sources) brought integrator 1 at
+ss_cold_high to 166.1 ns, within the 200 ns row, and left the DC gain as it was (57.2 and 53.8 dB at
+ff_hot_low and ss_lowrc_hot_low in ``make crossings``). One further gain attempt kept the drive and
+lengthened both cascode pairs to l = 1 um at the same W/L (PMOS w = 28, NMOS w = 8), on the schematic
+(``signoff sim --schematic`` of ota_loop on two working copies, the bias replica unchanged). The gain
+over the swing moved from 58.2 to 60.3 dB at ff_hot_low, from 55.3 to 55.0 dB at ss_lowrc_hot_low and
+from 64.1 to 64.5 dB at ss_hot, and the lowest margin fell from 85.3 to 83.7 deg. It does not close the
+ss_lowrc_hot_low row, where the high output leaves the top sources and the PMOS cascodes too little
+room, so it is not in the netlist.

@@ -461,5 +461,5 @@ Run
 
 The tables come from one run of ``make crossings``, which calls ``signoff sim
 signoff/crossings/crossings.toml BENCH --corner CORNERS -j 5`` for each bench after ``make extract``,
-on the working tree of the commit that added the top drive, whose circuits and benches that commit holds
+on the working tree just before commit 1ba713c, whose circuits and benches that commit holds
 unchanged. It took about five minutes of wall time on 8 cores, with two other simulations beside it.

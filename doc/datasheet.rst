@@ -23,9 +23,12 @@ DAC select lines can never both be high. A clock generator makes the four non-ov
 CLK and holds the integrators in reset through power-down and the wake hold.
 
 Every switch with a terminal between about 0.6 and 1.2 V is a bootstrapped NMOS, because at 1.62 V and
-−40 °C neither device of a transmission gate conducts there. Integrator 1's bottom plates reach the
+−40 °C neither device of a transmission gate conducts there. The top drive's refresh switches are plain NMOS, because the line that they pass sits at 0.31 to 0.55 V at ss_cold, ss_hot and tt and reaches 0.77 V only at ff_hot, with 1.98 V on the gate. Integrator 1's bottom plates reach the
 references through current limiters mirrored from the OTA's own bias, so that a plate moves no faster
-than the OTA can follow and the summing node stays above −0.15 V.
+than the OTA can follow and the summing node stays above −0.15 V. The OTA's top sources are driven
+class AB in the integrate phase: each top gate is coupled through 0.6 pF to the opposite-going OTA
+input and refreshed in the hold phase from the top drive's own copy of vbp, so the OTA delivers more
+than its quiescent current while it slews (the note on the class-AB drive of the OTA's top sources).
 
 The OTA is drawn (layout/ota.py) as common-centroid fingered arrays with dummy fingers at both ends, so
 that every matched gate lies at least 5 µm from its diffusion edge. Length-of-diffusion stress, which
@@ -82,7 +85,7 @@ SHORT runs from the controller to the modulator inside the block. It is also the
 port, so a test system can drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
 that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
-commit 1d9fba7).
+commit 1ba713c).
 
 Operation
 ---------
@@ -109,7 +112,7 @@ density rows count.
 VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
 power-down current. The routed logic (self-test, decimator and calibration, 341 flip-flops) leaks
 36.6 µW at ff_100C_1v95, the kit's fast Liberty nearest above 85 °C and so pessimistic for 85 °C
-(clean-clone CI run of commit 1d9fba7), against the analog's 0.31 µA (0.61 µW at 1.98 V) at ff_hot. SHORT
+(clean-clone CI run of commit 1ba713c), against the analog's 0.31 µA (0.61 µW at 1.98 V) at ff_hot. SHORT
 is the only input of the analog part that comes from the VDDD domain, and the clock generator's pull-down holds it. CLK and PD come from outside the block, and RSTN
 and BIT drive only gates of the logic. VDDD must be back within its range before PD falls. RSTN then
 holds the logic in reset while its flops power up, and rises 2.0 to 2.5 µs after PD falls. DONE, PASS,
@@ -119,8 +122,8 @@ offset register saved, before VDDD is switched off.
 The vddd_off testbench runs the whole modulator with SHORT, BIT and RSTN wired to the kit's cells on
 VDDD (SHORT from an or2_1 of two dfrtp_1 flops, as in the logic's top), and switches VDDD to 0 V and back while PD is high
 and CLK runs, with 10 nA pushed into SHORT while VDDD is off. At the four locked corners (clean-clone
-CI run of commit 1d9fba7) the analog power-down current with VDDD at 0 V stayed within 0.65 % of its
-value with VDDD on (0.309 µA at ff_hot), SHORT stayed below 2 mV, and every flop came up in its reset
+CI run of commit 1ba713c) the analog power-down current with VDDD at 0 V stayed within 0.65 % of its
+value with VDDD on (0.308 µA at ff_hot), SHORT stayed below 2 mV, and every flop came up in its reset
 state.
 
 Self-test
@@ -197,15 +200,15 @@ clock wins. Reset clears it. A host can use it in three ways:
 What a calibration leaves is the offset's drift with temperature and supply. ``make offset-drift``
 runs the offset bench for ten mismatch samples at 27 C and 1.8 V and at -40 C and 85 C, each at 1.62 V
 and 1.98 V (tt process, nominal passives). The largest residual after a calibration at 27 C and 1.8 V
-was -86 uV (-1205 codes), and the worst coefficients 1.02 uV/C toward -40 C, 0.39 uV/C toward 85 C and
-100 uV/V of supply (the offset drift document, run on the sources of commit 449ce92). To keep the
+was +72 uV (+1005 codes), and the worst coefficients 0.90 uV/C toward -40 C, 0.62 uV/C toward 85 C and
+81 uV/V of supply (the offset drift document, run on the circuits of commit 1ba713c). To keep the
 residual within the 12 uV in-band noise target, calibrate again after a temperature change of more
-than 11 C or a supply change of more than 120 mV, or 5 C and 60 mV together.
+than 13 C or a supply change of more than 148 mV, or 6 C and 75 mV together.
 
 Characteristics
 ---------------
 
-The results table below is written by doc/results.py from the clean-clone CI run of commit 1d9fba7,
+The results table below is written by doc/results.py from the clean-clone CI run of commit 1ba713c,
 a whole `signoff run` of each configuration.
 Rows marked *specification* are the locked rows of the specification, *own* rows are the project's
 design targets, and stretch rows are printed but gate nothing. Figures from the model are estimates:
@@ -215,20 +218,74 @@ is taken from .noise of the block at its operating point and turned into seeded 
 .. include:: results.rst
 
 The drawn OTA (signoff/ota.toml) has no DRC error in KLayout or Magic and matches its schematic in
-LVS, in 9505 µm², in the same run.
+LVS, in 9822 µm², in the same run.
 
-The model's SNDR with each effect alone shows what limits the conversion. At ss_hot, the corner with
-the lowest SNDR (85.6 dB), OTA flicker noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise
-93.4 dB, integrator settling 96.3 dB, the leakage 123.5 dB and the comparator's offset and noise
-127.2 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run).
+The model's SNDR with each effect alone shows what limits the conversion (model bench, same run, −6
+dBFS). OTA flicker noise limits it at every corner, and the kT/C noise includes the charge that the top
+drive's refresh leaves on the top gates. The lowest SNDR is 86.4 dB at ff_hot, against the 88 dB
+stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SNDR, dB
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - every effect
+     - 86.9
+     - 88.4
+     - 86.7
+     - 86.4
+   * - OTA flicker noise alone
+     - 91.3
+     - 92.2
+     - 90.8
+     - 90.8
+   * - kT/C noise alone
+     - 93.0
+     - 94.3
+     - 92.3
+     - 92.2
+   * - OTA thermal noise alone
+     - 93.6
+     - 94.8
+     - 92.7
+     - 92.7
+   * - integrator settling alone
+     - 100.4
+     - 99.6
+     - 95.7
+     - 101.3
+   * - comparator offset and noise alone
+     - 126.0
+     - 126.6
+     - 127.2
+     - 126.4
+   * - leakage alone
+     - 132.0
+     - 129.3
+     - 125.4
+     - 126.5
+   * - ideal loop
+     - 127.1
+     - 127.1
+     - 127.1
+     - 127.1
+   * - top gates' sampled charge, uV rms a clock at the input, integrator 1 / 2
+     - 65 / 136
+     - 52 / 108
+     - 68 / 139
+     - 76 / 160
 
 The ADC's words come from the same model through model/decimator.py, which the logic bench shows to be
-the RTL's filter word for word. At R = 256 the words keep the bitstream's SNDR within 0.3 dB (85.9 dB
+the RTL's filter word for word. At R = 256 the words keep the bitstream's SNDR within 0.5 dB (86.2 dB
 at ss_hot). The DC transfer at R = 1024, each of 41 inputs from −0.9 to +0.9 full scale the mean of 4
-words, has a gain error of −0.018 to −0.029 % against 2^23 codes for 0.6 V and an INL after an end-point
-fit of 235 to 330 codes (0.004 % of full scale), which includes the 4-word means' own noise. At zero
-input 64 words scatter by 140 to 173 codes rms at R = 256, 126 to 153 at 512 and 108 to 131 at 1024.
-The model's offset before calibration is −250 to −369 codes; it has no SHORT path, so the offset after
+words, has a gain error of −0.018 to −0.028 % against 2^23 codes for 0.6 V and an INL after an end-point
+fit of 244 to 340 codes (0.004 % of full scale), which includes the 4-word means' own noise. At zero
+input 64 words scatter by 136 to 170 codes rms at R = 256, 115 to 139 at 512 and 101 to 121 at 1024.
+The model's offset before calibration is −261 to −357 codes; it has no SHORT path, so the offset after
 a calibration comes from the transistor runs of ``make offset-drift``.
 
 The whole self-test on transistors (`make selftest-tran`, the controller and the arbiter in Icarus
@@ -237,7 +294,7 @@ through d_cosim) raised PASS at tt with 128 ones counted, on commit 2d85644.
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the same run (clean-clone CI run of commit 1d9fba7).
+The curves are drawn by doc/plots.py from the same run (clean-clone CI run of commit 1ba713c).
 
 .. figure:: datasheet_spectrum.png
 
@@ -284,7 +341,9 @@ settling, integrator 1   the charge transferred in each integrate phase against 
                          removed, because the mean is the static gain error that the leakage carries
 settling, integrator 2   the step error at the end of an ordinary integrate phase (integ_step)
 kT/C noise               4kT/C of every sampling and DAC capacitor pair at the corner's temperature,
-                         both phases
+                         both phases, and the kT/C that the top drive's refresh leaves on each top
+                         gate, referred to the OTA input by model_ota (a unit current into the
+                         floating gate against a unit input)
 OTA thermal noise        the white floor of the OTA's input-referred density in each integrator's
                          integrate-phase network (.noise), over the closed loop's noise bandwidth
 OTA flicker noise        the same density above its white floor, below 1 MHz, as a seeded sequence

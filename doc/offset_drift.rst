@@ -45,110 +45,110 @@ Residuals in uV, coefficients in uV/C and uV/V.
      - sc_cold
      - sc_hot
    * - 1
-     - -2.36386
-     - 61.5
-     - 43.9
-     - 4.1
-     - -22.1
-     - -0.79
-     - -0.16
-     - -48.92
-     - -72.78
-   * - 2
-     - -0.04485
-     - -63.8
-     - -35.9
-     - -12.2
-     - 23.7
-     - 0.74
-     - 0.10
-     - 77.34
-     - 99.89
-   * - 3
-     - 0.19951
-     - -8.5
-     - -31.9
-     - 4.2
-     - -10.4
-     - 0.30
-     - -0.05
-     - -64.87
-     - -40.48
-   * - 4
-     - 0.59679
-     - -60.9
-     - -29.8
-     - -0.7
-     - 24.8
-     - 0.68
-     - 0.21
-     - 86.44
-     - 70.76
-   * - 5
-     - -0.80712
-     - -47.9
-     - -57.0
-     - -1.1
-     - -3.6
-     - 0.78
-     - -0.04
-     - -25.45
-     - -7.01
-   * - 6
-     - -0.55130
-     - 1.2
-     - -7.7
-     - 27.8
-     - 17.6
-     - 0.05
-     - 0.39
-     - -24.75
-     - -28.54
-   * - 7
-     - -1.12827
-     - -27.3
-     - -20.7
-     - 5.1
-     - 12.3
-     - 0.36
-     - 0.15
-     - 18.36
-     - 19.97
-   * - 8
-     - 0.09997
-     - -86.2
-     - -50.8
-     - -4.3
-     - 31.1
-     - 1.02
+     - -0.38811
+     - -21.4
+     - -10.0
+     - 4.7
+     - 15.1
      - 0.23
-     - 98.09
-     - 98.34
-   * - 9
-     - -1.12292
-     - -54.7
-     - -41.8
-     - 7.0
-     - 23.3
-     - 0.72
-     - 0.26
-     - 35.94
-     - 45.36
-   * - 10
-     - 0.76110
-     - -8.8
-     - -13.9
-     - 11.7
-     - 11.4
      - 0.17
-     - 0.20
-     - -14.01
-     - -0.83
+     - 31.61
+     - 28.92
+   * - 2
+     - -2.09158
+     - 55.2
+     - 48.2
+     - -5.4
+     - -23.4
+     - -0.77
+     - -0.25
+     - -19.39
+     - -50.06
+   * - 3
+     - -0.38918
+     - 71.9
+     - 48.9
+     - -21.4
+     - -50.4
+     - -0.90
+     - -0.62
+     - -63.79
+     - -80.65
+   * - 4
+     - -3.05213
+     - 40.9
+     - 44.3
+     - -0.2
+     - -7.9
+     - -0.64
+     - -0.07
+     - 9.22
+     - -21.39
+   * - 5
+     - 0.89544
+     - -46.8
+     - -58.2
+     - 7.8
+     - 3.8
+     - 0.78
+     - 0.10
+     - -31.74
+     - -11.06
+   * - 6
+     - 1.67642
+     - -35.6
+     - -35.9
+     - 21.0
+     - 23.7
+     - 0.53
+     - 0.39
+     - -0.86
+     - 7.53
+   * - 7
+     - 0.69044
+     - 68.4
+     - 47.0
+     - 0.2
+     - -24.0
+     - -0.86
+     - -0.21
+     - -59.56
+     - -67.48
+   * - 8
+     - 0.65016
+     - 27.7
+     - 21.8
+     - -15.1
+     - -15.5
+     - -0.37
+     - -0.26
+     - -16.38
+     - -1.19
+   * - 9
+     - -1.49064
+     - 50.1
+     - 44.2
+     - -20.3
+     - -32.0
+     - -0.70
+     - -0.45
+     - -16.28
+     - -32.61
+   * - 10
+     - 3.07311
+     - -40.0
+     - -36.0
+     - 5.2
+     - 16.3
+     - 0.57
+     - 0.18
+     - 11.31
+     - 30.92
 
-The largest residual is -0.0862 mV (sample 8 at -40 C and 1.62 V), which is -1205 codes of the ADC
+The largest residual is 0.0719 mV (sample 3 at -40 C and 1.62 V), which is 1005 codes of the ADC
 (full scale +-0.6 V is +-2^23 codes, 13,981 codes a millivolt). The drift is larger toward the cold
-end: the worst temperature coefficient is 1.02 uV/C toward -40 C against 0.39 uV/C toward 85 C, and the
-worst supply coefficients are 98.1 uV/V at -40 C and 99.9 uV/V at 85 C.
+end: the worst temperature coefficient is 0.90 uV/C toward -40 C against 0.62 uV/C toward 85 C, and the
+worst supply coefficients are 63.8 uV/V at -40 C and 80.7 uV/V at 85 C.
 
 The offset bench runs with trtol 1. At the default of 7 an earlier run of this target gave no value for
 sample 7 at 85 C and 1.62 V, where integrator 1 moved by half a DAC step on two clocks (note on the
@@ -161,16 +161,17 @@ coefficients below about 12 uV/V are not resolved.
 When to calibrate again
 -----------------------
 
-The residual after a calibration grows by at most 1.02 uV/C with temperature and 100 uV/V with supply
+The residual after a calibration grows by at most 0.90 uV/C with temperature and 81 uV/V with supply
 (the worst of the ten samples). To keep the residual within the converter's in-band noise target of
-12 uV rms, calibrate again when 1.02 uV/C times the temperature change plus 100 uV/V times the supply
-change exceeds 12 uV. Alone, that is a temperature change of more than 11 C or a supply change of more
-than 120 mV, and 5 C with 60 mV where both move.
+12 uV rms, calibrate again when 0.90 uV/C times the temperature change plus 81 uV/V times the supply
+change exceeds 12 uV. Alone, that is a temperature change of more than 13 C or a supply change of more
+than 148 mV, and 6 C with 75 mV where both move.
 
 Run
 ---
 
-The table comes from one run of ``make offset-drift`` on the sources of commit 449ce92, in the run
+The table comes from one run of ``make offset-drift`` on the circuits and benches of commit 1ba713c (the
+class-AB top drive), in the run
 folder build/runs/drift/. It calls ``signoff sim signoff/azuregauge.toml offset --corner tt --samples
 10 -j 3`` (build/runs/drift/plain), then ``signoff sim signoff/drift/drift.toml offset --corner
 tt,tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high --samples 10 -j 3`` (build/runs/drift/corners),

@@ -131,3 +131,65 @@ so the NMOS side, whose kick is negative, was kept near its drawn width. The net
 0.6 pF with 1.25 and 2.5 times the limiters. With the top drive crossed (each gate on the input of its
 own side) the drive feeds back positively and integrator 1 runs away (835 ns at tt, its output at
 −1.43 V), which the planted fault topdrive_crossed uses.
+
+Figures of the drawn OTA
+------------------------
+
+The clean-clone CI run of commit 1ba713c simulated every bench with the drive in its integrators and
+the OTA from its extraction. The figures before the drive come from the clean-clone CI run of commit
+1d9fba7, on the same benches except for the drive's own nodes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - with the drive (tt, ss_cold, ss_hot, ff_hot)
+     - before
+   * - integrator 1 step to 0.1 %
+     - 106.9, 147.8, 138.1, 85.7 ns
+     - 131.3, 187.0, 167.3, 99.4 ns
+   * - integrator 2 step to 0.1 %
+     - 70.7, 90.9, 88.5, 57.4 ns
+     - 82.9, 105.2, 106.0, 66.5 ns
+   * - differential margins, integrate / sample phase, worst
+     - 83.8 / 88.4 deg
+     - 85.2 / 78.7 deg
+   * - CM margins, integrator 1 / 2, worst
+     - 81.1 / 76.9 deg
+     - 82.8 / 80.3 deg
+   * - gain over the ±0.23 V swing, worst (ss_hot)
+     - 60.8 dB
+     - 60.8 dB
+   * - summing node, lowest
+     - −0.092 V
+     - −0.115 V
+   * - active supply current at tt
+     - 179.8 uA
+     - 164.1 uA
+   * - in-band noise, worst
+     - 10.2 uV
+     - 10.6 uV
+   * - charge-transfer spread
+     - 0.0120, 0.0177, 0.0252, 0.0120 %
+     - 0.0116, 0.0199, 0.0223, 0.0119 %
+   * - integrator 1 offset, mean ± 3 sigma of 30 samples at tt
+     - −5.52 / +5.13 mV
+     - −3.97 / +3.96 mV
+   * - bias settling after power-down, worst
+     - 1.17 us
+     - 1.34 us
+
+The two refresh lines add 16 uA at tt. The hold-phase margins rose because cb loads the summing nodes
+while the gates sit on the line. The gain row reads the DC gain with the top gates on vbp, so it is the
+same stage as before. The charge-transfer spread is still dominated by the difference between the
+positive and negative steps of the deck (0.009 to 0.014 %), which is the leak of the held output, 0.25/A
+through the OTA's DC gain A, and at ss_hot the larger steps lose 0.012 % more than the small ones. The
+floating gates act on the change of the summing node within an integrate phase, measured from its value
+when c1 fell, so the drive raises the gain for the step but not the DC gain that sets the leak. Neither the drive nor the limiters move the offset: with the same draws, samples 1 to 3
+of the offset bench at tt gave −0.388, −2.092 and −0.389 mV with the drive, −0.378, −2.100 and −0.387 mV
+with its gates held on the line (c1 tied high), and −0.386, −2.098 and −0.387 mV with the limiters at
+their former widths (``signoff sim --samples 3`` on working copies). The samples draw differently from
+before the drive (sample 1 gave −2.364 mV in the offset-drift run of commit 449ce92), so the two spreads
+come from different draws of 30. At the crossings
+integrator 1 settles in 166.1 ns at ss_cold_high (205 ns before) and within 130 ns elsewhere (the
+crossings document).

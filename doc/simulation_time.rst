@@ -601,3 +601,9 @@ four corners, offset 24.8, the model bench 16.5, mod_dc_neg 13.3, wake 9.4, vddd
 comparator_offset 4.6 and every other bench under 3.2. Its 256-clock runs took 721 to 797 s of transient
 analysis each.
 A second clean-clone run, of commit 9862001 (documents only since), took 1223 s and 140.3 minutes of CPU.
+
+With the class-AB top drive in both integrators (commit 1ba713c) the clean-clone CI run took 1462 s of
+wall time and 152.7 minutes of CPU. Summed over its run folders, mod_dc took 48.7 minutes at four
+corners, offset 26.4, the model bench 15.5, the planted fault topdrive_crossed 11.9 (integ_step at four
+corners), mod_dc_neg 11.5, vddd_off 9.3, wake 7.2 and every other bench under 5.3. Its 256-clock runs
+took 651 to 700 s of transient analysis each.

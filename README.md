@@ -31,7 +31,7 @@ integrators is drawn by a gdstk script, and every bench simulates its extraction
  PD  ──► bias (constant gm, start-up, replica VBCM) ──► vbp vbpc vbnc vbn vbcm ──► both OTAs
 
  VINP/VINN ─[bootsw]─► Cs1 ─► integrator 1 ─[bootsw]─► Cs2 ─► integrator 2 ─► StrongARM ─► SR latch ─► BIT
-                        ▲      (ota + cmfb, Ci1)        ▲  Cd2  (ota + cmfb, Ci2)                 │
+                        ▲  (ota + top drive + cmfb)     ▲  Cd2  (ota + top drive + cmfb)          │
  VREFP/VREFN ─ switch ─ limiter ─┘  DAC ───────────────────┴────────────────────────────────────────┘
 ```
 
@@ -41,7 +41,7 @@ table of every row at every corner with the curves drawn from the same run.
 Results
 -------
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 1d9fba7 with an empty HOME
+All figures below come from one run of `.ci/run` on a clean clone of commit 1ba713c with an empty HOME
 (`signoff run` on signoff/azuregauge.toml and signoff/ota.toml), at the four locked corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot (1.98 V, 85 °C). The OTA is
 simulated from its extracted layout (Magic, capacitance only, no sa or sb), and every other block from
@@ -51,49 +51,54 @@ are silent in transient.
 
 | figure | worst value | corner | limit | met | source |
 |---|---|---|---|---|---|
-| SNDR of the words at R = 256, −6 dBFS, lowest bin to 1 kHz | 85.9 dB (86.7 at tt) | ss_hot | ≥ 80 dB (own) | yes | model and decimator |
-| DC transfer at R = 1024 over ±0.9 FS, 41 inputs: gain error; INL after an end-point fit | −0.029 %; 330 codes | ss_hot | ±0.1 %; ≤ 839 codes (own) | yes | model and decimator |
-| rms noise at zero input, 64 words, R = 256 / 512 / 1024 | 173 / 153 / 131 codes | ff_hot, ss_hot | ≤ 296 codes (own) | yes | model and decimator |
-| offset before calibration (model); residual after a calibration at 27 °C, 1.8 V over −40 to 85 °C and 1.62 to 1.98 V, 10 samples | −369 codes; −86 µV (−1205 codes) | ss_hot; −40 °C, 1.62 V | reported; recorded | | model; make offset-drift on transistors |
+| SNDR of the words at R = 256, −6 dBFS, lowest bin to 1 kHz | 86.2 dB (87.0 at tt) | ss_hot | ≥ 80 dB (own) | yes | model and decimator |
+| DC transfer at R = 1024 over ±0.9 FS, 41 inputs: gain error; INL after an end-point fit | −0.028 %; 340 codes | ss_hot | ±0.1 %; ≤ 839 codes (own) | yes | model and decimator |
+| rms noise at zero input, 64 words, R = 256 / 512 / 1024 | 170 / 139 / 121 codes | ff_hot, ss_hot | ≤ 296 codes (own) | yes | model and decimator |
+| offset before calibration (model); residual after a calibration at 27 °C, 1.8 V over −40 to 85 °C and 1.62 to 1.98 V, 10 samples | −357 codes; +72 µV (+1005 codes) | ss_hot; −40 °C, 1.62 V | reported; recorded | | model; make offset-drift on transistors |
 | ones density, +0.45 FS, 256 clocks from reset | 0.72266 (185 bits) at every corner | all | 0.705 to 0.745 | yes | extracted OTA, rest schematic |
 | ones density, −0.45 FS, 256 clocks from reset | 0.27734 (71 bits) | tt | 0.255 to 0.295 | yes | extracted OTA, rest schematic |
-| OTA phase margin, integrator 1 / 2, worse phase | 78.7 / 79.7 deg | ss_cold | ≥ 55 deg | yes | extracted OTA |
-| CM loop phase margin, integrator 1 / 2 | 82.8 / 80.3 deg | ss_cold | ≥ 45 deg | yes | extracted OTA |
-| integrator 1 / 2 step to 0.1 % | 187.0 / 106.0 ns | ss_cold / ss_hot | ≤ 200 ns | yes | extracted OTA, rest schematic |
+| OTA phase margin, integrator 1 / 2, worse phase | 83.8 / 84.5 deg | ss_cold | ≥ 55 deg | yes | extracted OTA |
+| CM loop phase margin, integrator 1 / 2 | 81.0 / 76.9 deg | ss_cold | ≥ 45 deg | yes | extracted OTA |
+| integrator 1 / 2 step to 0.1 % | 147.8 / 90.9 ns | ss_cold | ≤ 200 ns | yes | extracted OTA, rest schematic |
 | wake, PD release to both CMs within 10 mV | 1.87 µs | ss_hot | ≤ 5 µs | yes | extracted OTA, rest schematic |
 | analog power-down current, clock running | 0.34 µA | ff_hot | ≤ 2 µA | yes | extracted OTA, rest schematic |
-| active supply current | 164.1 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic |
+| active supply current | 179.8 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic |
 | bias start-up after ramp / after PD, current ratio | 1.000 / 1.000 | all | 0.95 to 1.05 | yes | extracted OTA, rest schematic |
-| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 85.6 dB (86.6 at tt) | ss_hot | ≥ 80 dB | yes | model |
+| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 86.4 dB (86.9 at tt) | ff_hot | ≥ 80 dB | yes | model |
 | model against transistors, ones density over the same 256 clocks | 0 | all | ≤ 0.015 | yes | model and transistors |
-| first clock at which the model's and the transistors' bits differ; rms difference of integrator 2's output before it | 14; 3.5 mV (53; 8.4 mV at tt) | ff_hot | reported | | model and transistors |
+| first clock at which the model's and the transistors' bits differ; rms difference of integrator 2's output before it | 14; 3.3 mV (53; 6.7 mV at tt) | ff_hot | reported | | model and transistors |
 | logic (self-test, decimator, calibration): bench failures, unknowns after reset | 0, 0 | | 0 | yes | logic (Icarus), decimator word for word against its model |
 | logic: violations, setup / hold slack slow, fast | 0; 9.32 / 0.57 ns, 9.72 / 0.12 ns | | 0, ≥ 0 | yes | routed logic, 5 % derate, 28,321 µm² |
 | logic leakage | 36,596 nW | ff_100C_1v95 Liberty | reported | | routed logic |
-| SNDR, stretch | 85.6 dB | ss_hot | ≥ 88 dB | no (stretch) | model |
-| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −3.97 / +3.96 mV | tt | ±10 mV (stretch) | yes | extracted OTA, rest schematic |
-| in-band noise, kT/C, OTA and comparator noise alone | 10.6 µV | ss_hot | ≤ 12 µV (own) | yes | model |
-| integrator 1 step to 0.1 %, design target | 187.0 ns | ss_cold | ≤ 150 ns (own) | no | extracted OTA, rest schematic |
-| both integrators' output common mode from VCM at the phase ends, last 64 of 256 clocks | 3.74 / 4.07 mV | ff_hot | ≤ 10 mV (own) | yes | extracted OTA, rest schematic |
+| SNDR, stretch | 86.4 dB | ff_hot | ≥ 88 dB | no (stretch) | model |
+| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −5.52 / +5.13 mV | tt | ±10 mV (stretch) | yes | extracted OTA, rest schematic |
+| in-band noise, kT/C, OTA and comparator noise alone | 10.2 µV | ff_hot | ≤ 12 µV (own) | yes | model |
+| integrator 1 step to 0.1 %, design target | 147.8 ns | ss_cold | ≤ 150 ns (own) | yes | extracted OTA, rest schematic |
+| both integrators' output common mode from VCM at the phase ends, last 64 of 256 clocks | 1.41 / 3.47 mV | ff_hot | ≤ 10 mV (own) | yes | extracted OTA, rest schematic |
 | decisions against the sign of integrator 2's output beyond 1 mV, 256 clocks | 0 | all | 0 (own) | yes | extracted OTA, rest schematic |
-| spread of transferred charge over input and bit | 0.0223 % (0.0116 at tt) | ss_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
+| spread of transferred charge over input and bit | 0.0252 % (0.0120 at tt) | ss_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
 | comparator offset, mean ± 3σ of 30 samples | −20.3 / +17.9 mV | tt | ±40 mV (own) | yes | schematic |
-| analog power-down current with VDDD at 0 V; change from VDDD on | 0.309 µA; 0.65 % | ff_hot; ss_cold | ≤ 2 µA; ≤ 1 % (own) | yes | extracted OTA, rest schematic, kit flops |
-| drawn OTA: area, DRC errors, LVS | 9505 µm², 0, match | | zero errors, match | yes | layout |
+| analog power-down current with VDDD at 0 V; change from VDDD on | 0.308 µA; 0.65 % | ff_hot; ss_cold | ≤ 2 µA; ≤ 1 % (own) | yes | extracted OTA, rest schematic, kit flops |
+| drawn OTA: area, DRC errors, LVS | 9822 µm², 0, match | | zero errors, match | yes | layout |
 
-The model's SNDR with each effect alone shows what limits it. At ss_hot, the worst corner, OTA flicker
-noise alone leaves 89.8 dB, OTA thermal noise 91.9 dB, kT/C noise 93.4 dB, integrator settling 96.3 dB,
-the leakage 123.5 dB and the comparator's offset and noise 127.2 dB, against 127.1 dB for the ideal
-loop at −6 dBFS (model bench, same run).
+The model's SNDR with each effect alone shows what limits it. At ff_hot, the worst corner, OTA flicker
+noise alone leaves 90.8 dB, kT/C noise (the top gates' sampled charge among it) 92.2 dB, OTA thermal
+noise 92.7 dB, integrator settling 101.3 dB, the leakage 126.5 dB and the comparator's offset and noise
+126.4 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run; the datasheet gives
+every corner).
 
 Rows marked (own) are the project's design targets. Every row that is not met stands in signoff/pending
 with its reason, and so do the misses of the corner crossings (the crossings document) and the CPU time
 of the long runs. A recycling folded cascode, planned to close the settling, gain and charge-transfer
 misses, was reviewed and run on the schematic in eleven variants, and is not drawn, because no variant
 kept the hold-phase margin, the in-band noise and the input headroom at once (the note on the recycling
-folded cascode). All four planted faults are caught in the same run: a dropped end dummy of the OTA's
-input pair (the LOD check), a broken bias start-up (bias_start_ramp), a bias core resistor ten times too
-long (inband_noise) and the self-test window one count short (logic_bench).
+folded cascode). The folded cascode's top sources are driven class AB in the integrate phase instead
+(reviewed as T1 to T6 in the design review), which brought integrator 1 within its 150 ns target at
+the locked corners and within 200 ns at every crossing. All six planted faults are caught in the same
+run: a dropped end dummy of the OTA's input pair (the LOD check), a broken bias start-up
+(bias_start_ramp), a bias core resistor ten times too long (inband_noise), the top drive's coupling
+capacitors crossed (settle_int1), the self-test window one count short and the decimator's last
+differentiator delay one bit narrow (logic_bench).
 
 Magic writes each merged finger array of the OTA as one device with M, and the kit sizes its mismatch
 draw by w·l·mult, so `make extract` gives every merged device mult equal to its M. The offset above is
@@ -104,19 +109,19 @@ The whole self-test on transistors (`make selftest-tran`, the controller and the
 through d_cosim) raised PASS at tt with 128 ones counted and DONE after 288 clocks of SHORT, in 977 s of
 transient analysis on one thread, on commit 2d85644 (with other runs beside it).
 
-In the same CI run each 256-clock run took 721 to 797 s of transient analysis on one thread (mod_dc at
+In the same CI run each 256-clock run took 651 to 700 s of transient analysis on one thread (mod_dc at
 four corners and mod_dc_neg), against a budget of 8 minutes that stays open in signoff/pending. They
 run with device bypass at reltol 1e-4, which keeps the decisions and the common mode of the runs without
 bypass (the note on the conversion common mode); looser settings decided the comparator wrongly or
-moved the common mode (the note on simulation time). That run of `.ci/run` took 1321 s of wall time and
-153.6 minutes of CPU (152.3 user, 1.4 system, from `times`) on 8 cores with nothing else running,
-against 30 minutes and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (61 of 63 rows met, the
-two others pending) and SIGNOFF PASS for ota. A second clean-clone run, of commit 9862001, which changed
-only documents since, took 1223 s and 140.3 minutes of CPU with the same verdicts. Summed over the run folders of the first, the 256-clock runs took 67
-minutes, the 30 offset samples 25, the model bench 17, wake 9 and vddd_off 8. The same script took 201.8
-minutes of CPU on the clean clone of commit 64f81eb, before the 256-clock runs used bypass and the
-charge-transfer, comparator-offset, integrator-step and vddd_off benches were made cheaper (the note on
-simulation time).
+moved the common mode (the note on simulation time). That run of `.ci/run` took 1462 s of wall time and
+152.7 minutes of CPU (151.3 user, 1.4 system, from `times`) on 8 cores with nothing else running,
+against 30 minutes and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (62 of 63 rows met, the
+charge-transfer spread pending) and SIGNOFF PASS for ota. Summed over its run folders, the 256-clock
+runs took 60 minutes, the 30 offset samples 26, the model bench 16, the planted fault of the top drive
+(integ_step at four corners, where integrator 1 runs away) 12, vddd_off 9 and wake 7. The same script
+took 201.8 minutes of CPU on the clean clone of commit 64f81eb, before the 256-clock runs used bypass and
+the charge-transfer, comparator-offset, integrator-step and vddd_off benches were made cheaper (the note
+on simulation time).
 
 Ports
 -----
@@ -148,7 +153,7 @@ sampling capacitors' input plates to VCM in place of the input. The modulator's 
 port, so a test system can also drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
 that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
-commit 1d9fba7).
+commit 1ba713c).
 
 Operation
 ---------
@@ -183,14 +188,14 @@ clock generator in power-down has its SHORT driven high by a powered flop. The C
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| analog power-down current with VDDD at 0 V, change from VDDD on | 0.1350 µA, 0.043 % | 0.1092 µA, 0.65 % | 0.1172 µA, 0.16 % | 0.3095 µA, 0.063 % |
-| highest SHORT while VDDD is off and returns | 0.91 mV | 0.81 mV | 1.08 mV | 1.52 mV |
-| current into the VDDD rail at 0 V | 0.74 nA | 0.51 nA | 0.67 nA | 0.37 nA |
+| analog power-down current with VDDD at 0 V, change from VDDD on | 0.1350 µA, 0.025 % | 0.1092 µA, 0.65 % | 0.1172 µA, 0.17 % | 0.3076 µA, 0.0038 % |
+| highest SHORT while VDDD is off and returns | 0.91 mV | 0.81 mV | 1.08 mV | 1.56 mV |
+| current into the VDDD rail at 0 V | 0.74 nA | 0.51 nA | 0.67 nA | 0.46 nA |
 | flops out of their reset state after VDDD returns, SHORT not high after RSTN rises | 0 | 0 | 0 | 0 |
 | drop of SHORT driven high against the pull-down | 60 mV | 68 mV | 44 mV | 58 mV |
 
 Every switch with a terminal between about 0.6 and 1.2 V is a bootstrapped NMOS (bootsw), because at
-1.62 V and −40 °C neither device of a transmission gate conducts there. Switches whose nodes are held
+1.62 V and −40 °C neither device of a transmission gate conducts there. The top drive's refresh switches are plain NMOS, because the line that they pass sits at 0.31 to 0.55 V at ss_cold, ss_hot and tt and reaches 0.77 V only at ff_hot, with 1.98 V on the gate. Switches whose nodes are held
 only by capacitors (the CMFB control side) are bootref cells, whose boost is charged from VCM, so that
 no boost charge is taken from those nodes. The top-plate switch closes on p2, before the DAC switches on
 p2d.
@@ -199,6 +204,12 @@ Integrator 1's bottom plates move by up to 0.6 V at the start of the integrate p
 VREFN through an NMOS current limiter and the select bootsw, and VREFP through a PMOS current limiter
 and a PMOS select switch. The limiters are biased from mirrors of the OTA's own bias, so a plate moves
 no faster than the OTA output can follow, at every corner, and the summing node stays above −0.15 V.
+The NMOS limiters carry 1.56 times and the PMOS limiters five times a top-source current. The OTA
+follows them because its top sources are driven class AB in the integrate phase: the top drive
+(circuits/topdrive.sp) couples each top source's gate through 0.6 pF to the opposite-going OTA input,
+and refreshes it while c1 is high (hold phase, wake hold and power-down) from its own copy of vbp, so
+the OTA delivers more than its quiescent current while it slews and adds about a third to its
+transconductance in the integrate phase (the note on the class-AB drive of the OTA's top sources).
 The bias core is a constant-gm core in weak inversion, whose current moves 1.9 times between ss_cold
 and ff_hot. Integrator 2's bottom plates carry 100 fF each, which divides the turn-off charge of its
 sampling and join switches while the plates float in the non-overlap gaps.
@@ -254,7 +265,8 @@ with temperature and supply (the offset drift document).
 Layout
 ------
 
-The OTA, which serves both integrators, is drawn by layout/ota.py. The input pair, the fixed sinks, the
+The OTA, which serves both integrators, is drawn by layout/ota.py. The top sources' gates are ports of
+their own (vbtp, vbtn), which the top drive sets. The input pair, the fixed sinks, the
 common-mode sinks, and the tail with the top sources are each one shared-diffusion fingered array in
 common centroid, with dummy fingers at both ends whose end strips lie on the array's common node, so
 the dummies are shorted devices. Every matched gate lies at least 5 µm from its diffusion edge, so
@@ -299,7 +311,7 @@ Layout of the project
 
 | folder | contents |
 |---|---|
-| circuits/ | one cell a file: ota, cmfb, bootsw, bootref, strongarm, srlatch, clockgen, bias, and the levels above (integrator, modulator) |
+| circuits/ | one cell a file: ota, topdrive, cmfb, bootsw, bootref, strongarm, srlatch, clockgen, bias, and the levels above (integrator, modulator) |
 | benches/ | ngspice decks and the Python measurements that read their tables |
 | sizing/ | gm/ID and delay tables, and the sizing scripts |
 | model/ | the ideal loop, the model's difference equations, its noise sequences, spectrum and parameter readers, and the command of the model, mod_dc and noise benches |
