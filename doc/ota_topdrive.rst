@@ -179,7 +179,10 @@ the OTA from its extraction. The figures before the drive come from the clean-cl
      - 1.17 us
      - 1.34 us
 
-The two refresh lines add 16 uA at tt. The hold-phase margins rose because cb loads the summing nodes
+A second clean-clone run, of commit e571cf3, gave integrator 1 147.2 ns at ss_cold and 140.8 ns at
+ss_hot: Magic lists the OTA's capacitors in another order in each extraction, and the step's last
+0.1 % is slow enough that the figure moves by one to three nanoseconds with it. The two refresh lines
+add 16 uA at tt. The hold-phase margins rose because cb loads the summing nodes
 while the gates sit on the line. The gain row reads the DC gain with the top gates on vbp, so it is the
 same stage as before. The charge-transfer spread is still dominated by the difference between the
 positive and negative steps of the deck (0.009 to 0.014 %), which is the leak of the held output, 0.25/A

@@ -116,7 +116,10 @@ bypass (the note on the conversion common mode); looser settings decided the com
 moved the common mode (the note on simulation time). That run of `.ci/run` took 1462 s of wall time and
 152.7 minutes of CPU (151.3 user, 1.4 system, from `times`) on 8 cores with nothing else running,
 against 30 minutes and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (62 of 63 rows met, the
-charge-transfer spread pending) and SIGNOFF PASS for ota. Summed over its run folders, the 256-clock
+charge-transfer spread pending) and SIGNOFF PASS for ota. A second clean-clone run, of commit e571cf3
+(documents and one comment since), took 1389 s and 151.9 minutes of CPU with the same verdicts; its
+figures differ in the last digits, because Magic lists the OTA's capacitors in another order in each
+extraction (integrator 1 at ss_cold settled in 147.2 ns against 147.8 ns). Summed over the first run's folders, the 256-clock
 runs took 60 minutes, the 30 offset samples 26, the model bench 16, the planted fault of the top drive
 (integ_step at four corners, where integrator 1 runs away) 12, vddd_off 9 and wake 7. The same script
 took 201.8 minutes of CPU on the clean clone of commit 64f81eb, before the 256-clock runs used bypass and
