@@ -9,8 +9,8 @@
 
 * tail and top sources, one array: dummies 3, tpnttnpt, dummies 3 (w/nf 4 um)
 xtail cs vbp vdda vdda sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 sa=11.2 sb=11.2 sd=0.29 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ one device for headroom at ss_cold, gm/id 11, vdsat 155 mV
-xtopp tp vbtp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 sa=15.9 sb=15.9 sd=0.29 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half the tail; gate on the top drive, vbp in the hold phase
-xtopn tn vbtn vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 sa=19.2 sb=19.2 sd=0.29 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half the tail; gate on the top drive, vbp in the hold phase
+xtopp tp vbtp vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 sa=15.9 sb=15.9 sd=0.29 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half the tail; gate on the top drive, a copy of vbp in the hold phase
+xtopn tn vbtn vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 sa=19.2 sb=19.2 sd=0.29 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ half the tail; gate on the top drive, a copy of vbp in the hold phase
 xsourcedummyl vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 sa=0.29 sb=43.8 sd=0.29 ad=1.74 as=2.32 pd=12.87 ps=17.16 $ end dummies
 xsourcedummyr vdda vdda vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 sa=43.8 sb=0.29 sd=0.29 ad=1.74 as=2.32 pd=12.87 ps=17.16 $ end dummies
 

@@ -147,200 +147,6 @@ block from its schematic, as in the sign-off run. Each bench has its own table, 
 corners first and then its passive crossings from the table above. doc/crossings_table.py wrote the
 tables from the run folders of ``make crossings``.
 
-**ota_loop**
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - ss_cold_high
-     - ff_hot_low
-     - ff_cold_high
-     - ss_lowrc_cold_low
-     - ss_lowrc_hot_low
-     - ff_highrc_hot_low
-   * - pm_int1_sample
-     - ≥ 55 deg
-     - 89.21
-     - 89.82
-     - 85.81
-     - 87.48
-     - 91.9
-     - 90.91
-   * - pm_int1_integrate
-     - ≥ 55 deg
-     - 83.81
-     - 83.92
-     - 82.01
-     - 82.92
-     - 84.12
-     - 84.84
-   * - pm_int2_sample
-     - ≥ 55 deg
-     - 90
-     - 90.52
-     - 87.44
-     - 88.72
-     - 92.35
-     - 91.29
-   * - pm_int2_integrate
-     - ≥ 55 deg
-     - 84.57
-     - 84.62
-     - 83.33
-     - 83.95
-     - 84.7
-     - 85.25
-   * - cm_pm_int1
-     - ≥ 45 deg
-     - 81.03
-     - 82.43
-     - 80.7
-     - 81.22
-     - 82.53
-     - 82.54
-   * - cm_pm_int2
-     - ≥ 45 deg
-     - 76.87
-     - 78.05
-     - 76.36
-     - 77.02
-     - 78.14
-     - 78.15
-   * - ota_gain_over_swing
-     - ≥ 60 dB
-     - 67.91
-     - 57.21
-     - 69.87
-     - 65.09
-     - 53.83
-     - 62.73
-   * - tail_headroom
-     - ≥ 50 mV
-     - 632.3
-     - 362.8
-     - 623.5
-     - 240.5
-     - 324.7
-     - 420.2
-
-**bootsw_ron**
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - ss_cold_high
-     - ff_hot_low
-     - ff_cold_high
-     - ss_lowrc_hot_low
-     - ff_highrc_cold_high
-   * - bootsw_on_resistance
-     - ≤ 5000 ohm
-     - 830.6
-     - 1383
-     - 640
-     - 2293
-     - 591.7
-   * - bootsw_gate_stress
-     - ≥ 0 V
-     - 0.2756
-     - 0.2956
-     - 0.3324
-     - 0.3033
-     - 0.2465
-   * - bootsw_gate_stress_step
-     - ≥ 0 V
-     - 0.05754
-     - 0.08376
-     - 0.1312
-     - 0.1082
-     - 0.05403
-
-**comparator**
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - ss_cold_high
-     - ff_hot_low
-     - ff_cold_high
-     - ss_lowrc_cold_low
-     - ff_highrc_hot_high
-   * - comparator_decision
-     - ≤ 30 ns
-     - 1.418
-     - 1.296
-     - 0.9588
-     - 2.053
-     - 0.9739
-   * - dac_select_exclusive
-     - ≤ 0.1 V
-     - 7.283e-06
-     - 7.485e-06
-     - 3.313e-06
-     - 4.822e-06
-     - 8.695e-06
-
-**clock_phases**
-
-.. list-table::
-   :header-rows: 1
-
-   * - row
-     - limit
-     - ss_cold_high
-     - ff_hot_low
-     - ff_cold_high
-     - ss_lowrc_hot_high
-     - ff_highrc_cold_low
-   * - nonoverlap_min
-     - ≥ 4 ns
-     - 7.42
-     - 5.518
-     - 4.443
-     - 4.906
-     - 8.634
-   * - nonoverlap_max
-     - ≤ 10 ns
-     - 7.467
-     - 5.564
-     - 4.477
-     - 4.937
-     - 8.672
-   * - phase_width_p1
-     - ≥ 225 ns
-     - 239.7
-     - 242.6
-     - 243.9
-     - 243.5
-     - 237.6
-   * - phase_width_p2
-     - ≥ 225 ns
-     - 238.6
-     - 241.6
-     - 243
-     - 242.6
-     - 236.3
-   * - wake_release
-     - 2 to 2.5 us
-     - 2.151
-     - 2.151
-     - 2.151
-     - 2.151
-     - 2.151
-   * - clock_pd_current
-     - ≤ 0.4 uA
-     - 0.1401
-     - 0.1236
-     - 0.1509
-     - 0.1476
-     - 0.1114
-
 **bias_start**
 
 .. list-table::
@@ -348,11 +154,11 @@ tables from the run folders of ``make crossings``.
 
    * - row
      - limit
-     - ss_cold_high
-     - ff_hot_low
      - ff_cold_high
-     - ss_lowrc_cold_low
+     - ff_hot_low
+     - ss_cold_high
      - ff_highrc_hot_high
+     - ss_lowrc_cold_low
    * - bias_start_ramp
      - 0.95 to 1.05
      - 1
@@ -369,11 +175,127 @@ tables from the run folders of ``make crossings``.
      - 1
    * - bias_settle
      - ≤ 1.5 us
-     - 0.7611
-     - 0.9876
      - 0.7198
-     - 0.8526
+     - 0.9876
+     - 0.7611
      - 1.278
+     - 0.8526
+
+**bootsw_ron**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ff_cold_high
+     - ff_hot_low
+     - ss_cold_high
+     - ff_highrc_cold_high
+     - ss_lowrc_hot_low
+   * - bootsw_on_resistance
+     - ≤ 5000 ohm
+     - 640
+     - 1383
+     - 830.6
+     - 591.7
+     - 2293
+   * - bootsw_gate_stress
+     - ≥ 0 V
+     - 0.3324
+     - 0.2956
+     - 0.2756
+     - 0.2465
+     - 0.3033
+   * - bootsw_gate_stress_step
+     - ≥ 0 V
+     - 0.1312
+     - 0.08376
+     - 0.05754
+     - 0.05403
+     - 0.1082
+
+**clock_phases**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ff_cold_high
+     - ff_hot_low
+     - ss_cold_high
+     - ff_highrc_cold_low
+     - ss_lowrc_hot_high
+   * - nonoverlap_min
+     - ≥ 4 ns
+     - 4.443
+     - 5.518
+     - 7.42
+     - 8.634
+     - 4.906
+   * - nonoverlap_max
+     - ≤ 10 ns
+     - 4.477
+     - 5.564
+     - 7.467
+     - 8.672
+     - 4.937
+   * - phase_width_p1
+     - ≥ 225 ns
+     - 243.9
+     - 242.6
+     - 239.7
+     - 237.6
+     - 243.5
+   * - phase_width_p2
+     - ≥ 225 ns
+     - 243
+     - 241.6
+     - 238.6
+     - 236.3
+     - 242.6
+   * - wake_release
+     - 2 to 2.5 us
+     - 2.151
+     - 2.151
+     - 2.151
+     - 2.151
+     - 2.151
+   * - clock_pd_current
+     - ≤ 0.4 uA
+     - 0.1509
+     - 0.1236
+     - 0.1401
+     - 0.1114
+     - 0.1476
+
+**comparator**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ff_cold_high
+     - ff_hot_low
+     - ss_cold_high
+     - ff_highrc_hot_high
+     - ss_lowrc_cold_low
+   * - comparator_decision
+     - ≤ 30 ns
+     - 0.9588
+     - 1.296
+     - 1.418
+     - 0.9739
+     - 2.053
+   * - dac_select_exclusive
+     - ≤ 0.1 V
+     - 3.313e-06
+     - 7.485e-06
+     - 7.283e-06
+     - 8.695e-06
+     - 4.822e-06
 
 **integ_step**
 
@@ -382,53 +304,131 @@ tables from the run folders of ``make crossings``.
 
    * - row
      - limit
-     - ss_cold_high
-     - ff_hot_low
      - ff_cold_high
-     - ss_lowrc_cold_low
+     - ff_hot_low
+     - ss_cold_high
      - ff_highrc_hot_low
+     - ss_lowrc_cold_low
    * - settle_int1
      - ≤ 200 ns
-     - 166.1
-     - 92.02
      - 87.19
-     - 110.4
+     - 92.02
+     - 166.1
      - 129.2
+     - 110.4
    * - settle_int2
      - ≤ 200 ns
-     - 95.27
-     - 59.76
      - 54.18
-     - 66.91
+     - 59.76
+     - 95.27
      - 84.35
+     - 66.91
    * - summing_node_min
      - ≥ -0.15 V
-     - -0.09696
-     - -0.08537
      - -0.09256
-     - -0.08595
+     - -0.08537
+     - -0.09696
      - -0.09056
+     - -0.08595
    * - top_plate_min
      - ≥ -0.15 V
-     - -0.1192
-     - -0.1137
      - -0.1226
-     - -0.09736
+     - -0.1137
+     - -0.1192
      - -0.1161
+     - -0.09736
    * - settle_int1_target
      - ≤ 150 ns
-     - 166.1
-     - 92.02
      - 87.19
-     - 110.4
+     - 92.02
+     - 166.1
      - 129.2
+     - 110.4
    * - settle_int2_target
      - ≤ 150 ns
-     - 95.27
-     - 59.76
      - 54.18
-     - 66.91
+     - 59.76
+     - 95.27
      - 84.35
+     - 66.91
+
+**ota_loop**
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ff_cold_high
+     - ff_hot_low
+     - ss_cold_high
+     - ff_highrc_hot_low
+     - ss_lowrc_cold_low
+     - ss_lowrc_hot_low
+   * - pm_int1_sample
+     - ≥ 55 deg
+     - 85.81
+     - 89.82
+     - 89.21
+     - 90.91
+     - 87.48
+     - 91.9
+   * - pm_int1_integrate
+     - ≥ 55 deg
+     - 82.01
+     - 83.92
+     - 83.81
+     - 84.84
+     - 82.92
+     - 84.12
+   * - pm_int2_sample
+     - ≥ 55 deg
+     - 87.44
+     - 90.52
+     - 90
+     - 91.29
+     - 88.72
+     - 92.35
+   * - pm_int2_integrate
+     - ≥ 55 deg
+     - 83.33
+     - 84.62
+     - 84.57
+     - 85.25
+     - 83.95
+     - 84.7
+   * - cm_pm_int1
+     - ≥ 45 deg
+     - 80.7
+     - 82.43
+     - 81.03
+     - 82.54
+     - 81.22
+     - 82.53
+   * - cm_pm_int2
+     - ≥ 45 deg
+     - 76.36
+     - 78.05
+     - 76.87
+     - 78.15
+     - 77.02
+     - 78.14
+   * - ota_gain_over_swing
+     - ≥ 60 dB
+     - 69.87
+     - 57.21
+     - 67.91
+     - 62.73
+     - 65.09
+     - 53.83
+   * - tail_headroom
+     - ≥ 50 mV
+     - 623.5
+     - 362.8
+     - 632.3
+     - 420.2
+     - 240.5
+     - 324.7
 
 
 Misses

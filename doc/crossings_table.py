@@ -8,8 +8,6 @@ import tomllib
 from pathlib import Path
 
 CONFIGURATIONS = ("signoff/azuregauge.limits.toml", "signoff/azuregauge.toml")
-CROSSED = ("ss_cold_high", "ff_hot_low", "ff_cold_high")
-BENCHES = ("ota_loop", "bootsw_ron", "comparator", "clock_phases", "bias_start", "integ_step")
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -45,13 +43,12 @@ def figures(folder):
 
 
 def corners(folder):
-    present = [path.name for path in folder.iterdir() if path.is_dir()]
-    passive = sorted((name for name in present if name not in CROSSED), key=lambda name: (not name.startswith("ss"), name))
-    return [name for name in CROSSED if name in present] + passive
+    return sorted(path.name for path in folder.iterdir() if path.is_dir())
 
 
-def table(bench, folder, spec):
-    names = corners(folder)
+def table(bench, folder, spec, crossed):
+    """The corners that every bench ran come first, then the bench's own passive crossings."""
+    names = sorted(crossed) + [name for name in corners(folder) if name not in crossed]
     values = {corner: figures(folder / corner) for corner in names}
     lines = [f"**{bench}**", "", ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit"]
     lines += [f"     - {corner}" for corner in names]
@@ -77,12 +74,15 @@ def main():
     parser.add_argument("runs", nargs="?", default="build/crossings", help="make crossings' output folder")
     args = parser.parse_args()
     spec = rows()
+    runs = Path(args.runs)
+    benches = sorted(path.name for path in runs.iterdir() if (path / "spec" / path.name).is_dir()) if runs.is_dir() else []
+    if not benches:
+        raise SystemExit(f"{runs} holds no bench; run make crossings first")
+    folders = {bench: runs / bench / "spec" / bench for bench in benches}
+    crossed = set.intersection(*(set(corners(folder)) for folder in folders.values()))
     lines = []
-    for bench in BENCHES:
-        folder = Path(args.runs) / bench / "spec" / bench
-        if not folder.is_dir():
-            raise SystemExit(f"{folder} is missing; run make crossings first")
-        lines += table(bench, folder, spec)
+    for bench in benches:
+        lines += table(bench, folders[bench], spec, crossed)
     print("\n".join(lines))
     return 0
 
