@@ -164,3 +164,8 @@ further, because at ff_hot the OTA's 8 um long sinks and its PMOS cascodes leave
 output swing, and the tt supply current is bound to 200 uA. A faster slow corner needs an OTA that
 slews beyond its quiescent current (class-AB output or a recycling folded cascode), which is a new
 stage and is not built.
+
+That stage was built later as a class-AB drive of the OTA's top sources (note on the class-AB drive of
+the OTA's top sources), and the limiters were widened with it to 1.56 times (NMOS) and five times
+(PMOS) a top-source current. Integrator 1 then settled in 147.8 ns at ss_cold and 138.1 ns at ss_hot,
+with the summing node at −0.092 V at worst (clean-clone CI run of commit 1ba713c).

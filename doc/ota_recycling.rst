@@ -264,5 +264,7 @@ The recycling folded cascode is not drawn. The drawn folded cascode stays, and t
 these attempts among their records. At ss_cold the step is held by the slew of the tail current
 while the plates move, and only the recycling stage, which cannot be drawn here, came under 150 ns. An
 input stage with adaptive biasing, whose tail and top-source currents rise with a large differential
-input, keeps the folded cascode, its noise and its headroom at small signal and targets that slew. It
-is a new loop in the OTA, and has not been planned or reviewed.
+input, keeps the folded cascode, its noise and its headroom at small signal and targets that slew. The
+stage that was built raises the top sources alone, through a class-AB drive of their gates, and
+integrator 1 then settled within 150 ns at every locked corner (note on the class-AB drive of the
+OTA's top sources).
