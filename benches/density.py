@@ -18,12 +18,12 @@ OUTPUTS = {1: ("v(xdut.y1p)", "v(xdut.y1n)"), 2: ("v(xdut.y2p)", "v(xdut.y2n)")}
 
 
 def decisions(table, clocks=CLOCKS):
-    """Times of the first decisions from the release on: the rising edges of p1."""
-    times, release, phase = (table[name] for name in ("time", "v(rstn)", "v(xdut.p1)"))
+    """Times of the first decisions from the integrators' release on: the rising edges of p1."""
+    times, release, phase = (table[name] for name in ("time", "v(xdut.rst)", "v(xdut.p1)"))
     half = waves.supply(table) / 2
-    released = waves.crossings(times, release, half)
+    released = waves.crossings(times, release, half, rising=False)
     if not released:
-        raise waves.WaveError("rstn never rises, so the modulator was never released")
+        raise waves.WaveError("rst never falls, so the integrators were never released")
     edges = [time for time in waves.crossings(times, phase, half) if time >= released[0] - 50e-9]
     if len(edges) < clocks:
         raise waves.WaveError(f"only {len(edges)} decisions after the release, {clocks} are needed")

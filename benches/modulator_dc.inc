@@ -11,13 +11,13 @@
 * the step ceiling is 20 ns: left at the print step, the run takes several times as long
 .control
 set num_threads=1
-save v(bit) v(rstn) v(xdut.p1) v(xdut.p2) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) vdda#branch
+save v(bit) v(xdut.rst) v(xdut.p1) v(xdut.p2) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm) vdda#branch
 tran 0.1n 132u 0 20n
 meas tran supply avg vdda#branch from=10u to=130u
 let i_active_ua = -supply * 1e6
 print i_active_ua
 set wr_singlescale
 set wr_vecnames
-wrdata bits.txt v(bit) v(rstn) v(xdut.p1) v(xdut.p2) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm)
+wrdata bits.txt v(bit) v(xdut.rst) v(xdut.p1) v(xdut.p2) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcm)
 rusage trantime
 .endc

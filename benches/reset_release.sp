@@ -31,12 +31,12 @@ cc2 c2 0 150f
 crst rst 0 50f
 
 * rst_n of the routed logic: its wire as the flow's parasitics give it, into the input buffer, whose
-* output net carries 59 loads of the reset tree
-rwire rstn rstn_pin 42
-cwire rstn 0 1.34f
-cwirepin rstn_pin 0 1.34f
+* output net carries 50 loads of the reset tree
+rwire rstn rstn_pin 22.5
+cwire rstn 0 0.55f
+cwirepin rstn_pin 0 0.55f
 xinput rstn_pin 0 0 vddd vddd reset_tree sky130_fd_sc_hd__buf_8
-ctree reset_tree 0 262f
+ctree reset_tree 0 240f
 
 .control
 set num_threads=1

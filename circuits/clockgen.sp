@@ -51,8 +51,8 @@ xtgf sf s ckb ck vdd vss clockgen_tg
 * receiver
 xrx1 clk ckb vdda vssa clockgen_inv wn=0.42 wp=0.84 $ minimum, toggles in pd
 xrx2 ckb ck vdda vssa clockgen_inv wn=0.42 wp=0.84 $ minimum, toggles in pd
-cwireckb ckb vssa 3f $ wire to five flops
-cwireck ck vssa 3f $ wire to five flops
+cwireckb ckb vssa 3.6f $ wire to six flops
+cwireck ck vssa 3.6f $ wire to six flops
 
 * pd synchroniser and wake counter
 xpdb pd pdb vdda vssa clockgen_inv $ minimum, static
@@ -63,8 +63,15 @@ xs3 pds ck ckb pdset pdb s3 vdda vssa clockgen_dff
 xs4 s3 ck ckb pdset pdb s4 vdda vssa clockgen_dff
 xs5 s4 ck ckb pdset pdb hold vdda vssa clockgen_dff
 xpdsb pds pdsb vdda vssa clockgen_inv $ minimum, static after wake
-xrstn hold rstn vdda vssa clockgen_inv wn=0.42 wp=0.84 $ 10 fF within 2 ns at ss_cold
-xrst rstn rst vdda vssa clockgen_inv wn=0.42 wp=0.84 $ 50 fF within 2 ns at ss_cold
+xholdb hold holdb vdda vssa clockgen_inv $ minimum, two gates
+xrst holdb rst vdda vssa clockgen_inv wn=0.42 wp=0.84 $ 50 fF within 2 ns at ss_cold
+
+* logic reset
+* the logic's flops capture on the rising CLK edge, so rstn is released on the falling edge, half a period
+* after rst, to keep the release out of their removal window. hold sets the flop, so rstn is low whenever
+* rst is high, also after a pd pulse too short to set every flop
+xs6 hold ckb ck hold holdb late vdda vssa clockgen_dff
+xrstn late rstn vdda vssa clockgen_inv wn=0.42 wp=0.84 $ 10 fF within 2 ns at ss_cold
 
 * clock gating
 xg1 ck pdsb a1 vdda vssa clockgen_nand2 $ near minimum, drives one nor

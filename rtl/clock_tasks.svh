@@ -4,10 +4,11 @@ task automatic wait_clocks(int clocks);
   repeat (clocks) @(posedge clk);
 endtask
 
-// PD asserted anywhere in the clock, released just after an edge as the clock generator does
+// PD asserted anywhere in the clock, released just after a falling edge as the clock generator does
 task automatic power_down(realtime phase, int clocks);
   @(posedge clk);
   #(phase) rst_n = 1'b0;
   wait_clocks(clocks);
-  #5 rst_n = 1'b1;
+  @(negedge clk);
+  #1 rst_n = 1'b1;
 endtask

@@ -39,9 +39,16 @@ def test_density_too_few_decisions_fails():
         density.ones_density(waves.read(CASES / "bits_255.txt"))
 
 
+# rst falls 5 ns before p1 rises at the release edge, whose decision is the first counted
+def test_decisions_start_at_the_release_edge():
+    edges = density.decisions(waves.read(CASES / "bits_256.txt"))
+    assert edges[0] == pytest.approx(1.0055e-6, abs=1e-12)
+    assert edges[255] - edges[0] == pytest.approx(255 * 500e-9, abs=1e-12)
+
+
 def test_density_needs_release():
     table = waves.read(CASES / "bits_256.txt")
-    table["v(rstn)"] = [0.0] * len(table["time"])
+    table["v(xdut.rst)"] = [1.8] * len(table["time"])
     with pytest.raises(waves.WaveError):
         density.ones_density(table)
 

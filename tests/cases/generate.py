@@ -45,9 +45,9 @@ def bits(name, decisions, release=1.0e-6, first_rise=1.005e-6):
     for time in picoseconds:
         k, offset = divmod(time - first, period) if time >= first else (-1, 0)
         inside = 0 <= k < decisions and 11_000 <= offset <= 200_000
-        rows.append((time * 1e-12, VDD if inside and pattern[k] else 0.0, VDD if time >= released else 0.0,
+        rows.append((time * 1e-12, VDD if inside and pattern[k] else 0.0, 0.0 if time >= released else VDD,
                      pulse(time * 1e-12, first_rise, 240e-9, 500e-9) if k < decisions else 0.0))
-    write(name, ["time", "v(bit)", "v(rstn)", "v(xdut.p1)"], rows)
+    write(name, ["time", "v(bit)", "v(xdut.rst)", "v(xdut.p1)"], rows)
 
 
 def wake(name, first, second):
@@ -105,11 +105,11 @@ def conversion(folder, name="conversion_256.txt", decisions=256, release=1.0e-6,
         common1 = 0.904 + (0.05 if offset == 400_000 else 0.0)
         common2 = 0.9 - (0.006 if k >= decisions - 64 else 0.02) - (0.03 if offset == 495_000 else 0.0)
         running = k < decisions
-        rows.append((time * 1e-12, VDD if inside and pattern[k] else 0.0, VDD if time >= released else 0.0,
+        rows.append((time * 1e-12, VDD if inside and pattern[k] else 0.0, 0.0 if time >= released else VDD,
                      pulse(time * 1e-12, first_rise, 240e-9, 500e-9) if running else 0.0,
                      pulse(time * 1e-12, first_rise + 250e-9, 240e-9, 500e-9) if running else 0.0,
                      common1 + 0.05, common1 - 0.05, common2 + state / 2, common2 - state / 2, 0.9))
-    write(name, ["time", "v(bit)", "v(rstn)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)",
+    write(name, ["time", "v(bit)", "v(xdut.rst)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.y1p)", "v(xdut.y1n)", "v(xdut.y2p)",
                  "v(xdut.y2n)", "v(vcm)"], rows, folder)
     return Path(folder) / name
 
