@@ -70,8 +70,9 @@ OFFSET_IN      input      24-bit signed host write of the offset register, taken
                           while OFFSET_WR is high
 OFFSET_WR      input      write strobe of the offset register
 BIT            output     bitstream, valid from the rise of p1 plus the comparator delay
-RSTN           output     low in power-down and through the wake hold; resets the self-test controller,
-                          also while VDDD returns
+RSTN           output     low in power-down and through the wake hold; rises after the falling CLK
+                          edge that follows the integrators' release; resets the logic, also while
+                          VDDD returns
 DONE           output     self-test finished; held until the next request or PD
 PASS           output     self-test count within 128 ± 12; valid while DONE is high
 CAL_DONE       output     calibration finished, offset register loaded; falls when one is accepted
@@ -85,7 +86,7 @@ SHORT runs from the controller to the modulator inside the block. It is also the
 port, so a test system can drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
 that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
-commit 1ba713c).
+commit bb8ceec).
 
 Operation
 ---------
@@ -104,26 +105,46 @@ Power-down and wake
 
 While PD is high the bias is off, CLK is gated right after its receiver, the phases are held low, the
 OTA inputs are held at VSSA and the outputs at VCM. Only the CLK receiver and the clock pins of the
-synchroniser and counter toggle. After PD falls, two synchroniser flops and three more rising CLK edges
-keep the integrators in reset (2.0 to 2.5 µs), while the bias settles. Both integrators are then
-released together and RSTN rises. The first 256 bits after the release are the ones that the ones
-density rows count.
+synchroniser, the counter and RSTN's flop toggle. After PD falls, two synchroniser flops and three more
+rising CLK edges keep the integrators in reset (2.0 to 2.5 µs), while the bias settles. Both
+integrators are then released together at a rising CLK edge, and RSTN rises after the falling edge half
+a period later. The logic captures on rising edges, so it leaves reset at the next rising edge with
+half a period of margin on either side of its release. The first 256 bits after the integrators'
+release are the ones that the ones density rows count.
+
+The logic's constraints time rst_n from the falling edge of CLK, with an arrival of 0.8 to 1.8 ns and a
+20 to 80 % rise of 0.1 to 0.3 ns, and CLK's own edge at 0.6 ns. The reset_release testbench holds RSTN
+inside that window (clock generator schematic, CLK through 50 Ω with 1 ns edges, RSTN into the routed
+logic's rst_n wire and its buf_8 input buffer). The routed logic then has 249.1 ns of removal slack and
+246.4 ns of recovery slack on its reset at ss_100C_1v60, and 250.2 and 247.1 ns at ff_n40C_1v95, with
+the 5 % derate.
+
+=================================  ======  =======  ======  ======  ===================
+RSTN                               tt      ss_cold  ss_hot  ff_hot  ff, −40 °C, 1.98 V
+=================================  ======  =======  ======  ======  ===================
+after the falling CLK edge, ns     1.14    1.72     1.53    0.85    0.88
+20 to 80 % rise, ns                0.15    0.22     0.20    0.13    0.12
+=================================  ======  =======  ======  ======  ===================
+
+The four locked corners come from the clean-clone CI run of commit bb8ceec, and ff, −40 °C, 1.98 V from
+a ``signoff sim`` run of the crossings configuration on that commit. The slacks come from OpenSTA's
+report of the paths from rst_n on the route of that CI run, run by hand.
 
 VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
 power-down current. The routed logic (self-test, decimator and calibration, 341 flip-flops) leaks
-36.6 µW at ff_100C_1v95, the kit's fast Liberty nearest above 85 °C and so pessimistic for 85 °C
-(clean-clone CI run of commit 1ba713c), against the analog's 0.31 µA (0.61 µW at 1.98 V) at ff_hot. SHORT
+36.5 µW at ff_100C_1v95, the kit's fast Liberty nearest above 85 °C and so pessimistic for 85 °C
+(clean-clone CI run of commit bb8ceec), against the analog's 0.33 µA (0.65 µW at 1.98 V) at ff_hot. SHORT
 is the only input of the analog part that comes from the VDDD domain, and the clock generator's pull-down holds it. CLK and PD come from outside the block, and RSTN
 and BIT drive only gates of the logic. VDDD must be back within its range before PD falls. RSTN then
-holds the logic in reset while its flops power up, and rises 2.0 to 2.5 µs after PD falls. DONE, PASS,
+holds the logic in reset while its flops power up, and rises 2.25 to 2.75 µs after PD falls. DONE, PASS,
 CAL_DONE, DOUT, DRDY and OFFSET_OUT are not driven while VDDD is off, so a result must be read, and the
 offset register saved, before VDDD is switched off.
 
 The vddd_off testbench runs the whole modulator with SHORT, BIT and RSTN wired to the kit's cells on
 VDDD (SHORT from an or2_1 of two dfrtp_1 flops, as in the logic's top), and switches VDDD to 0 V and back while PD is high
 and CLK runs, with 10 nA pushed into SHORT while VDDD is off. At the four locked corners (clean-clone
-CI run of commit 1ba713c) the analog power-down current with VDDD at 0 V stayed within 0.65 % of its
-value with VDDD on (0.308 µA at ff_hot), SHORT stayed below 2 mV, and every flop came up in its reset
+CI run of commit bb8ceec) the analog power-down current with VDDD at 0 V stayed within 0.15 % of its
+value with VDDD on (0.330 µA at ff_hot), SHORT stayed below 2 mV, and every flop came up in its reset
 state.
 
 Self-test
@@ -208,7 +229,7 @@ than 13 C or a supply change of more than 148 mV, or 6 C and 75 mV together.
 Characteristics
 ---------------
 
-The results table below is written by doc/results.py from the clean-clone CI run of commit 1ba713c,
+The results table below is written by doc/results.py from the clean-clone CI run of commit bb8ceec,
 a whole `signoff run` of each configuration.
 Rows marked *specification* are the locked rows of the specification, *own* rows are the project's
 design targets, and stretch rows are printed but gate nothing. Figures from the model are estimates:
@@ -222,7 +243,7 @@ LVS, in 9822 µm², in the same run.
 
 The model's SNDR with each effect alone shows what limits the conversion (model bench, same run, −6
 dBFS). OTA flicker noise limits it at every corner, and the kT/C noise includes the charge that the top
-drive's refresh leaves on the top gates. The lowest SNDR is 86.4 dB at ff_hot, against the 88 dB
+drive's refresh leaves on the top gates. The lowest SNDR is 85.7 dB at ss_hot, against the 88 dB
 stretch row.
 
 .. list-table::
@@ -236,7 +257,7 @@ stretch row.
    * - every effect
      - 86.9
      - 88.4
-     - 86.7
+     - 85.7
      - 86.4
    * - OTA flicker noise alone
      - 91.3
@@ -255,7 +276,7 @@ stretch row.
      - 92.7
    * - integrator settling alone
      - 100.4
-     - 99.6
+     - 99.7
      - 95.7
      - 101.3
    * - comparator offset and noise alone
@@ -280,12 +301,12 @@ stretch row.
      - 76 / 160
 
 The ADC's words come from the same model through model/decimator.py, which the logic bench shows to be
-the RTL's filter word for word. At R = 256 the words keep the bitstream's SNDR within 0.5 dB (86.2 dB
+the RTL's filter word for word. At R = 256 the words keep the bitstream's SNDR within 0.6 dB (86.3 dB
 at ss_hot). The DC transfer at R = 1024, each of 41 inputs from −0.9 to +0.9 full scale the mean of 4
 words, has a gain error of −0.018 to −0.028 % against 2^23 codes for 0.6 V and an INL after an end-point
-fit of 244 to 340 codes (0.004 % of full scale), which includes the 4-word means' own noise. At zero
-input 64 words scatter by 136 to 170 codes rms at R = 256, 115 to 139 at 512 and 101 to 121 at 1024.
-The model's offset before calibration is −261 to −357 codes; it has no SHORT path, so the offset after
+fit of 245 to 339 codes (0.004 % of full scale), which includes the 4-word means' own noise. At zero
+input 64 words scatter by 133 to 169 codes rms at R = 256, 115 to 140 at 512 and 101 to 121 at 1024.
+The model's offset before calibration is −260 to −357 codes; it has no SHORT path, so the offset after
 a calibration comes from the transistor runs of ``make offset-drift``.
 
 The whole self-test on transistors (`make selftest-tran`, the controller and the arbiter in Icarus
@@ -294,7 +315,7 @@ through d_cosim) raised PASS at tt with 128 ones counted, on commit 2d85644.
 Curves
 ------
 
-The curves are drawn by doc/plots.py from the same run (clean-clone CI run of commit 1ba713c).
+The curves are drawn by doc/plots.py from the same run (clean-clone CI run of commit bb8ceec).
 
 .. figure:: datasheet_spectrum.png
 
@@ -319,9 +340,9 @@ The curves are drawn by doc/plots.py from the same run (clean-clone CI run of co
 
 .. figure:: adc_layout.png
 
-   The routed logic: self-test, calibration and decimator, 28,321 µm² at 34 % utilisation
-   (flow/layout_png.py on the GDS of a ``signoff sim`` run of the flow bench on the same sources as the
-   README's CI run).
+   The routed logic: self-test, calibration and decimator, 28,283 µm² at 34 % utilisation
+   (flow/layout_png.py on the GDS of the flow bench in the README's CI run, the clean-clone CI run of
+   commit bb8ceec).
 
 The model
 ---------

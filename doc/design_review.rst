@@ -483,3 +483,52 @@ drawn into the netlist.
      - low
      - Comments give 1.56 and 5 times a top-source current; 5 fF on each gate and on the line.
      - none
+
+Review of the reset release
+---------------------------
+
+RSTN was moved to a flop on the falling CLK edge (note on the logic reset released inside the flops'
+removal window). The change was read against the specification by a reviewer who had no part in it,
+with ngspice decks of the reviewer's own of the clock generator at the four locked corners: PD pulses
+of 0.15 to 3 ns and PD edges near either CLK edge, CLK stopped, VDDD switched off, and the power-down
+current. The reviewer ran neither the whole modulator, nor the flow, nor the crossings. W1 is the fault
+that led to the change, and W2 to W4 are the reviewer's. W2 and W3 were mended before the change was
+built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - RSTN rose 0.53 to 1.14 ns after the capturing CLK edge, against 2 ns in the constraints.
+       Removal slack −0.49 ns at ss_100C_1v60.
+     - medium
+     - RSTN released on the falling edge, measured window in the constraints.
+     - reset_release rows, flow
+   * - W2
+     - The ones density and the model comparison counted decisions from RSTN's rise, so with RSTN half
+       a period later they would start at the clock after the release. The model's first differing
+       bit moved to clock 1 (150 mV rms on integrator 2) in the reviewer's shifted model.
+     - medium
+     - Decisions are counted from the fall of the integrators' rst.
+     - mod_dc (first_difference_clock), density tests
+   * - W3
+     - A PD pulse of 0.4 to 0.6 ns at ss_cold (0.25 ns at ff_hot) latched hold and raised rst, while
+       the new flop, set from PD, lost its set, so the logic ran for up to 350 ns with the integrators
+       in reset.
+     - low
+     - hold sets the new flop, so RSTN is low whenever rst is high (648 and 649 ns low at ss_cold in
+       the reviewer's deck).
+     - none in CI, the reviewer's decks
+   * - W4
+     - With PD falling 0.4 ns before a rising CLK edge the integrators are released 2.50191 us after PD
+       at ss_cold, outside the 2.0 to 2.5 us of wake_release, which is judged at one phase of PD. The
+       circuit before the change gave 2.50213 us.
+     - low
+     - None. A window one period wide can't hold the 1 to 2 ns of delay at every phase; listed in
+       signoff/pending.
+     - signoff/pending (wake_release_pd_phase)

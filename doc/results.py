@@ -20,6 +20,7 @@ SOURCES = {
     "comparator": "schematic",
     "comparator_offset": "schematic",
     "clock_phases": "schematic",
+    "reset_release": "schematic, kit buffer",
     "ota_loop": "extracted OTA",
     "ota_alone": "extracted OTA",
     "vddd_off": "extracted OTA, rest schematic, kit flops",

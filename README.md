@@ -41,7 +41,7 @@ table of every row at every corner with the curves drawn from the same run.
 Results
 -------
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 1ba713c with an empty HOME
+All figures below come from one run of `.ci/run` on a clean clone of commit bb8ceec with an empty HOME
 (`signoff run` on signoff/azuregauge.toml and signoff/ota.toml), at the four locked corners: tt (1.8 V,
 27 °C), ss_cold (1.62 V, −40 °C), ss_hot (1.62 V, 85 °C) and ff_hot (1.98 V, 85 °C). The OTA is
 simulated from its extracted layout (Magic, capacitance only, no sa or sb), and every other block from
@@ -51,45 +51,49 @@ are silent in transient.
 
 | figure | worst value | corner | limit | met | source |
 |---|---|---|---|---|---|
-| SNDR of the words at R = 256, −6 dBFS, lowest bin to 1 kHz | 86.2 dB (87.0 at tt) | ss_hot | ≥ 80 dB (own) | yes | model and decimator |
-| DC transfer at R = 1024 over ±0.9 FS, 41 inputs: gain error; INL after an end-point fit | −0.028 %; 340 codes | ss_hot | ±0.1 %; ≤ 839 codes (own) | yes | model and decimator |
-| rms noise at zero input, 64 words, R = 256 / 512 / 1024 | 170 / 139 / 121 codes | ff_hot, ss_hot | ≤ 296 codes (own) | yes | model and decimator |
+| SNDR of the words at R = 256, −6 dBFS, lowest bin to 1 kHz | 86.3 dB (87.0 at tt) | ss_hot | ≥ 80 dB (own) | yes | model and decimator |
+| DC transfer at R = 1024 over ±0.9 FS, 41 inputs: gain error; INL after an end-point fit | −0.028 %; 339 codes | ss_hot | ±0.1 %; ≤ 839 codes (own) | yes | model and decimator |
+| rms noise at zero input, 64 words, R = 256 / 512 / 1024 | 169 / 140 / 121 codes | ff_hot, ss_hot | ≤ 296 codes (own) | yes | model and decimator |
 | offset before calibration (model); residual after a calibration at 27 °C, 1.8 V over −40 to 85 °C and 1.62 to 1.98 V, 10 samples | −357 codes; +72 µV (+1005 codes) | ss_hot; −40 °C, 1.62 V | reported; recorded | | model; make offset-drift on transistors |
-| ones density, +0.45 FS, 256 clocks from reset | 0.72266 (185 bits) at every corner | all | 0.705 to 0.745 | yes | extracted OTA, rest schematic |
+| ones density, +0.45 FS, 256 clocks from reset | 0.72266 (185 bits); 0.72656 (186 bits) at ff_hot | tt, ss_cold, ss_hot | 0.705 to 0.745 | yes | extracted OTA, rest schematic |
 | ones density, −0.45 FS, 256 clocks from reset | 0.27734 (71 bits) | tt | 0.255 to 0.295 | yes | extracted OTA, rest schematic |
 | OTA phase margin, integrator 1 / 2, worse phase | 83.8 / 84.5 deg | ss_cold | ≥ 55 deg | yes | extracted OTA |
 | CM loop phase margin, integrator 1 / 2 | 81.0 / 76.9 deg | ss_cold | ≥ 45 deg | yes | extracted OTA |
-| integrator 1 / 2 step to 0.1 % | 147.8 / 90.9 ns | ss_cold | ≤ 200 ns | yes | extracted OTA, rest schematic |
-| wake, PD release to both CMs within 10 mV | 1.87 µs | ss_hot | ≤ 5 µs | yes | extracted OTA, rest schematic |
-| analog power-down current, clock running | 0.34 µA | ff_hot | ≤ 2 µA | yes | extracted OTA, rest schematic |
+| integrator 1 / 2 step to 0.1 % | 147.9 / 91.7 ns | ss_cold | ≤ 200 ns | yes | extracted OTA, rest schematic |
+| wake, PD release to both CMs within 10 mV | 1.88 µs | ss_hot | ≤ 5 µs | yes | extracted OTA, rest schematic |
+| analog power-down current, clock running | 0.36 µA | ff_hot | ≤ 2 µA | yes | extracted OTA, rest schematic |
 | active supply current | 179.8 µA | tt | ≤ 250 µA | yes | extracted OTA, rest schematic |
 | bias start-up after ramp / after PD, current ratio | 1.000 / 1.000 | all | 0.95 to 1.05 | yes | extracted OTA, rest schematic |
-| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 86.4 dB (86.9 at tt) | ff_hot | ≥ 80 dB | yes | model |
-| model against transistors, ones density over the same 256 clocks | 0 | all | ≤ 0.015 | yes | model and transistors |
-| first clock at which the model's and the transistors' bits differ; rms difference of integrator 2's output before it | 14; 3.3 mV (53; 6.7 mV at tt) | ff_hot | reported | | model and transistors |
+| SNDR at −6 dBFS, lowest FFT bin to 1 kHz | 85.7 dB (86.9 at tt) | ss_hot | ≥ 80 dB | yes | model |
+| model against transistors, ones density over the same 256 clocks | 0.0039 (one bit; 0 at the other corners) | ff_hot | ≤ 0.015 | yes | model and transistors |
+| first clock at which the model's and the transistors' bits differ; rms difference of integrator 2's output before it | 14; 3.4 mV (53; 6.9 mV at tt) | ff_hot | reported | | model and transistors |
 | logic (self-test, decimator, calibration): bench failures, unknowns after reset | 0, 0 | | 0 | yes | logic (Icarus), decimator word for word against its model |
-| logic: violations, setup / hold slack slow, fast | 0; 9.32 / 0.57 ns, 9.72 / 0.12 ns | | 0, ≥ 0 | yes | routed logic, 5 % derate, 28,321 µm² |
-| logic leakage | 36,596 nW | ff_100C_1v95 Liberty | reported | | routed logic |
-| SNDR, stretch | 86.4 dB | ff_hot | ≥ 88 dB | no (stretch) | model |
-| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −5.52 / +5.13 mV | tt | ±10 mV (stretch) | yes | extracted OTA, rest schematic |
+| logic: violations, setup / hold slack slow, fast | 0; 9.33 / 0.58 ns, 9.72 / 0.12 ns | | 0, ≥ 0 | yes | routed logic, 5 % derate, 28,283 µm² |
+| logic leakage | 36,538 nW | ff_100C_1v95 Liberty | reported | | routed logic |
+| SNDR, stretch | 85.7 dB | ss_hot | ≥ 88 dB | no (stretch) | model |
+| integrator 1 offset with its switches, mean ± 3σ of 30 samples | −4.05 / +3.43 mV | tt | ±10 mV (stretch) | yes | extracted OTA, rest schematic |
 | in-band noise, kT/C, OTA and comparator noise alone | 10.2 µV | ff_hot | ≤ 12 µV (own) | yes | model |
-| integrator 1 step to 0.1 %, design target | 147.8 ns | ss_cold | ≤ 150 ns (own) | yes | extracted OTA, rest schematic |
-| both integrators' output common mode from VCM at the phase ends, last 64 of 256 clocks | 1.41 / 3.47 mV | ff_hot | ≤ 10 mV (own) | yes | extracted OTA, rest schematic |
+| integrator 1 step to 0.1 %, design target | 147.9 ns | ss_cold | ≤ 150 ns (own) | yes | extracted OTA, rest schematic |
+| both integrators' output common mode from VCM at the phase ends, last 64 of 256 clocks | 1.35 / 2.82 mV | ff_hot | ≤ 10 mV (own) | yes | extracted OTA, rest schematic |
 | decisions against the sign of integrator 2's output beyond 1 mV, 256 clocks | 0 | all | 0 (own) | yes | extracted OTA, rest schematic |
 | spread of transferred charge over input and bit | 0.0252 % (0.0120 at tt) | ss_hot | ≤ 0.01 % (own) | no | extracted OTA, rest schematic |
 | comparator offset, mean ± 3σ of 30 samples | −20.3 / +17.9 mV | tt | ±40 mV (own) | yes | schematic |
-| analog power-down current with VDDD at 0 V; change from VDDD on | 0.308 µA; 0.65 % | ff_hot; ss_cold | ≤ 2 µA; ≤ 1 % (own) | yes | extracted OTA, rest schematic, kit flops |
+| analog power-down current with VDDD at 0 V; change from VDDD on | 0.330 µA; 0.15 % | ff_hot; ss_cold | ≤ 2 µA; ≤ 1 % (own) | yes | extracted OTA, rest schematic, kit flops |
+| RSTN after the falling CLK edge at the logic's rst_n; its 20 to 80 % rise | 0.85 to 1.72 ns; 0.13 to 0.22 ns | ff_hot to ss_cold | inside the logic's constraints, 0.8 to 1.8 ns; 0.1 to 0.3 ns (own) | yes | schematic, kit buffer |
 | drawn OTA: area, DRC errors, LVS | 9822 µm², 0, match | | zero errors, match | yes | layout |
 
-The model's SNDR with each effect alone shows what limits it. At ff_hot, the worst corner, OTA flicker
-noise alone leaves 90.8 dB, kT/C noise (the top gates' sampled charge among it) 92.2 dB, OTA thermal
-noise 92.7 dB, integrator settling 101.3 dB, the leakage 126.5 dB and the comparator's offset and noise
-126.4 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run; the datasheet gives
-every corner).
+The model's SNDR with each effect alone shows what limits it. At ss_hot, the worst corner, OTA flicker
+noise alone leaves 90.8 dB, kT/C noise (the top gates' sampled charge among it) 92.3 dB, OTA thermal
+noise 92.7 dB, integrator settling 95.7 dB, the leakage 125.4 dB and the comparator's offset and noise
+127.2 dB, against 127.1 dB for the ideal loop at −6 dBFS (model bench, same run; the datasheet gives
+every corner). Each of these is within 0.1 dB of the clean-clone CI run of commit 1ba713c, where all
+effects together gave 86.7 dB at ss_hot. A `signoff sim` of the model bench at ss_hot on this run's
+extraction gave 85.72 dB both with the reset flop and with the clock generator of commit d6d2fd8, so
+the flop does not move it, and the 1 dB between the two CI runs is not traced.
 
 Rows marked (own) are the project's design targets. Every row that is not met stands in signoff/pending
 with its reason, and so do the misses of the corner crossings (the crossings document) and the CPU time
-of the long runs. A recycling folded cascode, planned to close the settling, gain and charge-transfer
+of the long runs and of the whole CI run. A recycling folded cascode, planned to close the settling, gain and charge-transfer
 misses, was reviewed and run on the schematic in eleven variants, and is not drawn, because no variant
 kept the hold-phase margin, the in-band noise and the input headroom at once (the note on the recycling
 folded cascode). The folded cascode's top sources are driven class AB in the integrate phase instead
@@ -109,22 +113,28 @@ The whole self-test on transistors (`make selftest-tran`, the controller and the
 through d_cosim) raised PASS at tt with 128 ones counted and DONE after 288 clocks of SHORT, in 977 s of
 transient analysis on one thread, on commit 2d85644 (with other runs beside it).
 
-In the same CI run each 256-clock run took 651 to 700 s of transient analysis on one thread (mod_dc at
+In the same CI run each 256-clock run took 1097 to 1144 s of transient analysis on one thread (mod_dc at
 four corners and mod_dc_neg), against a budget of 8 minutes that stays open in signoff/pending. They
 run with device bypass at reltol 1e-4, which keeps the decisions and the common mode of the runs without
 bypass (the note on the conversion common mode); looser settings decided the comparator wrongly or
-moved the common mode (the note on simulation time). That run of `.ci/run` took 1462 s of wall time and
-152.7 minutes of CPU (151.3 user, 1.4 system, from `times`) on 8 cores with nothing else running,
-against 30 minutes and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (62 of 63 rows met, the
-charge-transfer spread pending) and SIGNOFF PASS for ota. A second clean-clone run, of commit e571cf3
-(documents and one comment since), took 1389 s and 151.9 minutes of CPU with the same verdicts; its
-figures differ in the last digits, because Magic lists the OTA's capacitors in another order in each
-extraction (integrator 1 at ss_cold settled in 147.2 ns against 147.8 ns). Summed over the first run's folders, the 256-clock
-runs took 60 minutes, the 30 offset samples 26, the model bench 16, the planted fault of the top drive
-(integ_step at four corners, where integrator 1 runs away) 12, vddd_off 9 and wake 7. The same script
-took 201.8 minutes of CPU on the clean clone of commit 64f81eb, before the 256-clock runs used bypass and
-the charge-transfer, comparator-offset, integrator-step and vddd_off benches were made cheaper (the note
-on simulation time).
+moved the common mode (the note on simulation time). That run of `.ci/run` took 1968 s of wall time and
+223.6 minutes of CPU (221.9 user, 1.8 system, from `times`) on 8 cores with nothing else running,
+against 30 minutes and 180 minutes, and ended with SIGNOFF OPEN for azuregauge (66 of 67 rows met, the
+charge-transfer spread pending) and SIGNOFF PASS for ota. Both times are over their budgets and stand
+in signoff/pending. Summed over this run's folders, the 256-clock runs took 98 minutes, the 30 offset
+samples 29, the model bench 25, wake 19, vddd_off 13 and the planted fault of the top drive (integ_step
+at four corners, where integrator 1 runs away) 8. The machine was slower than that of the earlier CI
+runs: the clean-clone CI run of commit d6d2fd8, whose circuits differ from these only by the reset
+flop, took 1161 s and 126.5 minutes of CPU, and in that of commit 1ba713c, on the same circuits as
+d6d2fd8, the 256-clock runs took 60 minutes and wake 7. The reset flop itself costs no time: on this
+machine the wake bench's netlist at tt took 211.9 s of transient analysis with it and 212.5 s without
+it, and a 12 µs slice of mod_dc at tt took 77.6 and 79.2 s on 9,797 and 9,757 time points (two runs at
+once in each case). Figures of two runs of the same circuits differ in the last digits, because
+Magic lists the OTA's capacitors in another order in each extraction (integrator 1 at ss_cold settled
+in 147.2 and 147.8 ns in two runs of the circuits of commit 1ba713c). On the earlier machine the same
+script took 201.8 minutes of CPU on the clean clone of commit 64f81eb, before the 256-clock runs used
+bypass and the charge-transfer, comparator-offset, integrator-step and vddd_off benches were made
+cheaper (the note on simulation time).
 
 Ports
 -----
@@ -143,7 +153,7 @@ Ports
 | DEC[1:0] | input | decimation ratio R: 00 for 256, 01 for 512, 10 or 11 for 1024; synchronous to CLK |
 | OFFSET_IN[23:0], OFFSET_WR | input | host write of the offset register (signed), taken at a rising CLK edge while OFFSET_WR is high |
 | BIT | output | bitstream, valid from the rise of p1 plus the comparator delay |
-| RSTN | output | low in power-down and through the wake hold; resets the self-test controller, also while VDDD returns |
+| RSTN | output | low in power-down and through the wake hold; rises after the falling CLK edge that follows the integrators' release; resets the logic, also while VDDD returns |
 | DONE | output | self-test finished, held until the next request or PD |
 | PASS | output | self-test count of ones within 128 ± 12, valid while DONE is high |
 | CAL_DONE | output | calibration finished and offset register loaded; falls when a calibration is accepted |
@@ -156,7 +166,7 @@ sampling capacitors' input plates to VCM in place of the input. The modulator's 
 port, so a test system can also drive it directly. While PD is high, a weak NMOS in the clock generator
 (0.42 by 4 µm) holds SHORT at VSSA, so that SHORT has a defined level with VDDD off. A powered driver
 that holds SHORT high in power-down loses 44 to 68 mV to it (vddd_off testbench, clean-clone CI run of
-commit 1ba713c).
+commit bb8ceec).
 
 Operation
 ---------
@@ -175,12 +185,14 @@ after a long sleep. Both integrators are released together at a rising CLK edge.
 
 VDDD may be switched off while PD is high, because the logic's leakage would otherwise add to the
 power-down current. The routed logic (self-test, decimator and calibration, 341 flip-flops) leaks
-36.6 µW at ff_100C_1v95, the kit's fast Liberty nearest above 85 °C and so pessimistic for 85 °C (the
-CI run above), against the analog's 0.31 µA (0.61 µW at 1.98 V) at ff_hot. SHORT is the only input of
+36.5 µW at ff_100C_1v95, the kit's fast Liberty nearest above 85 °C and so pessimistic for 85 °C (the
+CI run above), against the analog's 0.33 µA (0.65 µW at 1.98 V) at ff_hot. SHORT is the only input of
 the analog part that comes from the VDDD domain, and the clock generator's pull-down holds it. CLK and PD come from outside the
 block, and RSTN and BIT drive only gates of the logic. VDDD must be back within its range before PD
-falls. RSTN then holds the logic in reset while its flops power up, and rises 2.0 to 2.5 µs after PD
-falls. DONE, PASS, CAL_DONE, DOUT, DRDY and OFFSET_OUT are not driven while VDDD is off, so a result
+falls. RSTN then holds the logic in reset while its flops power up. It rises after the falling CLK edge
+half a period after the integrators' release (2.25 to 2.75 µs after PD falls), so that the logic, which
+captures on rising edges, leaves reset at the next rising edge with half a period of margin on either
+side. DONE, PASS, CAL_DONE, DOUT, DRDY and OFFSET_OUT are not driven while VDDD is off, so a result
 must be read, and the offset register saved, before VDDD is switched off.
 
 The vddd_off testbench runs the whole modulator, with the OTA extracted, and wires SHORT, BIT and RSTN
@@ -191,9 +203,9 @@ clock generator in power-down has its SHORT driven high by a powered flop. The C
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| analog power-down current with VDDD at 0 V, change from VDDD on | 0.1350 µA, 0.025 % | 0.1092 µA, 0.65 % | 0.1172 µA, 0.17 % | 0.3076 µA, 0.0038 % |
-| highest SHORT while VDDD is off and returns | 0.91 mV | 0.81 mV | 1.08 mV | 1.56 mV |
-| current into the VDDD rail at 0 V | 0.74 nA | 0.51 nA | 0.67 nA | 0.46 nA |
+| analog power-down current with VDDD at 0 V, change from VDDD on | 0.1543 µA, 0.096 % | 0.1262 µA, 0.15 % | 0.1341 µA, 0.11 % | 0.3302 µA, 0.090 % |
+| highest SHORT while VDDD is off and returns | 0.91 mV | 0.81 mV | 1.06 mV | 1.60 mV |
+| current into the VDDD rail at 0 V | 0.62 nA | 0.61 nA | 0.43 nA | 0.75 nA |
 | flops out of their reset state after VDDD returns, SHORT not high after RSTN rises | 0 | 0 | 0 | 0 |
 | drop of SHORT driven high against the pull-down | 60 mV | 68 mV | 44 mV | 58 mV |
 
