@@ -19,16 +19,7 @@ rshort shortsrc short 1k
 
 xclock vdda 0 clk pd short p1 p1d p2 p2d p1v p1s c1 c2 rst rstn clockgen
 
-* next-stage loads
-cp1 p1 0 300f
-cp2 p2 0 300f
-cp1d p1d 0 150f
-cp2d p2d 0 150f
-cp1v p1v 0 60f
-cp1s p1s 0 30f
-cc1 c1 0 150f
-cc2 c2 0 150f
-crst rst 0 50f
+.include clock_loads.inc
 
 * rst_n of the routed logic: its wire as the flow's parasitics give it, into the input buffer, whose
 * output net carries 50 loads of the reset tree
